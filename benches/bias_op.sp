@@ -1,0 +1,14 @@
+* bias_op.sp   bias block operating point
+.param vdd=1.8
+VDDA vdda 0 {vdd}
+IBIAS vdda ibias 10u
+X1 ibias vbn vcasn vdda 0 bias
+.control
+set num_threads=1
+op
+echo "vbn = $&v(vbn)"
+echo "vcasn = $&v(vcasn)"
+echo "vr = $&v(x1.vr)"
+echo "idd_ua = $&@vdda[i]"
+.endc
+.end
