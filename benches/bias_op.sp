@@ -1,5 +1,4 @@
 * bias_op.sp   bias block operating point
-.param vdd=1.8
 VDDA vdda 0 {vdd}
 IBIAS vdda ibias 10u
 X1 ibias vbn vcasn vdda 0 bias

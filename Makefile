@@ -1,0 +1,76 @@
+# ============================================================================
+# Makefile   build, one conversion set, tests and sign-off
+# ============================================================================
+
+PYTHON  ?= python3
+CONFIG  := signoff/dualslope.toml
+BUILD   := build
+VVP     := $(BUILD)/dualslope_seq.vvp $(BUILD)/seq_x3.vvp
+
+.PHONY: all deps build rtl waffle gmid conv testmode test pytest signoff corners clean
+
+all: deps build conv
+
+# ----------------------------------------------------------------------------
+# Set-up
+# ----------------------------------------------------------------------------
+# Tools come with the machine image; Python packages are installed when
+# missing.
+
+deps:
+	@for tool in ngspice iverilog signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
+	    $(PYTHON) -m pip install --no-cache-dir -q numpy pytest
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+build: rtl waffle
+
+rtl: $(VVP)
+
+$(BUILD)/dualslope_seq.vvp: rtl/dualslope_seq.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
+
+$(BUILD)/seq_x3.vvp: benches/seq_x3.sv rtl/dualslope_seq.sv
+	@mkdir -p $(BUILD)
+	iverilog -g2012 -o $@ $^
+
+waffle: spice/waffle_core.spice
+
+spice/waffle_core.spice: design/waffle.py
+	$(PYTHON) design/waffle.py
+
+gmid:
+	$(PYTHON) design/gmid.py
+	$(PYTHON) design/gmid.py --corner ss --temp -40
+	$(PYTHON) design/gmid.py --corner ff --temp 125
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+conv: build
+	signoff sim $(CONFIG) conv --corner tt
+
+testmode: build
+	signoff sim $(CONFIG) testmode --corner tt
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test: deps build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
