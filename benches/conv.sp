@@ -22,11 +22,11 @@ RVWE vwe_src vwe 1k
 VVCM vcm_src 0 1.0
 RVCM vcm_src vcm 100
 
-* bench currents from VDDA, IREF and ITEST from identical 1 GOhm sources
+* bench currents from VDDA, IREF and ITEST from identical 2 GOhm sources
 IIREF  vdda iref  1u
-RIREF  vdda iref  1G
+RIREF  vdda iref  2G
 IITEST vdda itest 1u
-RITEST vdda itest 1G
+RITEST vdda itest 2G
 IIBIAS vdda ibias 10u
 RIBIAS vdda ibias 100meg
 

@@ -17,11 +17,11 @@ RVWE vwe_src vwe 1k
 VVCM vcm_src 0 1.0
 RVCM vcm_src vcm 100
 
-* IREF and ITEST from identical 1 GOhm sources
+* IREF and ITEST from identical 2 GOhm sources
 IIREF  vdda iref  1u
-RIREF  vdda iref  1G
+RIREF  vdda iref  2G
 IITEST vdda itest 1u
-RITEST vdda itest 1G
+RITEST vdda itest 2G
 IIBIAS vdda ibias 10u
 RIBIAS vdda ibias 100meg
 
@@ -69,8 +69,8 @@ tran 0.5n 27u
 * With no cell current the VCM pin carries ITEST less IREF2, so the same
 * mirror instance gives its own DC ratio.
 
-let i_iref = 1u + (v(vdda)[0] - v(iref)[0]) / 1G
-let i_itest = 1u + (v(vdda)[0] - v(itest)[0]) / 1G
+let i_iref = 1u + (v(vdda)[0] - v(iref)[0]) / 2G
+let i_itest = 1u + (v(vdda)[0] - v(itest)[0]) / 2G
 let i_iref2 = i_itest - i(VVCM)[0]
 let ratio_dc = i_iref2 / i_iref
 let itest_iref_pct = 100 * (i_itest / i_iref - 1)

@@ -70,8 +70,23 @@ module dualslope_seq (
             test_sync  <= {test_sync[0], test};
         end
 
-    // The cell is precharged only while the pin is held low.
-    assign we_pre = ~rst_n;
+    // ------------------------------------------------------------------------
+    // Cell precharge
+    // ------------------------------------------------------------------------
+    // The switch closes only once RST_N has been low for PRECHARGE_HOLD
+    // periods. A short logic reset then never moves a charged cell, whose
+    // charge would take R x C_CELL to hand back to ICELL. Ones shift in, so
+    // the chain also leaves an unknown power-up state on its own.
+
+    localparam int PRECHARGE_HOLD = 32;
+
+    logic [PRECHARGE_HOLD-1:0] hold;
+
+    always_ff @(posedge clk or posedge rst_n)
+        if (rst_n) hold <= '0;
+        else       hold <= {hold[PRECHARGE_HOLD-2:0], 1'b1};
+
+    assign we_pre = ~rst_n & hold[PRECHARGE_HOLD-1];
 
     // ------------------------------------------------------------------------
     // Sequence
