@@ -133,6 +133,14 @@ foreach bit 0 1 2 3 4 5 6 7 8
 end
 let ovr_any = (v(ovr1)[last] gt half) + (v(ovr2)[last] gt half) + (v(ovr3)[last] gt half)
 
+* A conversion that never strobes DONE leaves no measure, which voids the run.
+meas tran t_done1 when v(done1)=$&half rise=1
+meas tran t_done2 when v(done2)=$&half rise=1
+meas tran t_done3 when v(done3)=$&half rise=1
+let code_025 = code_025 * (t_done1 gt 0)
+let code_100 = code_100 * (t_done2 gt 0)
+let code_175 = code_175 * (t_done3 gt 0)
+
 meas tran t_ref1 when v(ref1_o)=$&half rise=1
 meas tran t_ref2 when v(ref2_o)=$&half rise=1
 meas tran t_ref3 when v(ref3_o)=$&half rise=1

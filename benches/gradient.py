@@ -66,13 +66,12 @@ def deck(env, gm_id):
             f"RSUM{tag} sum{tag} out{tag} 1k",
             f"X{tag} iref{tag} out{tag} vcasn 0 {cell}",
         ]
-    # vectors in the const plot outlive the plot of each op
     lines += [".control", "set num_threads=1", "op", "setplot const",
-              "let ratio_w0 = 0", "let ratio_c0 = 0",
-              "let worst_w = 0", "let worst_c = 0", "let angle_w = 0", "let angle_c = 0"]
+              "let ratio_w0 = 0", "let ratio_c0 = 0"]
     parts = devices(gm_id)
     for k, (path, _) in enumerate(parts):
         lines.append(f"let base{k} = 0")
+    # vectors in the const plot outlive the plot of each op
     lines += ["setplot op1", "let const.ratio_w0 = i(VSUMw)", "let const.ratio_c0 = i(VSUMc)"]
     for k, (path, _) in enumerate(parts):
         lines.append(f"let const.base{k} = @m.{path}.{MODEL}[delvto]")
@@ -86,21 +85,8 @@ def deck(env, gm_id):
             "let error_w = 100 * (i(VSUMw) / const.ratio_w0 - 1)",
             "let error_c = 100 * (i(VSUMc) / const.ratio_c0 - 1)",
             f"echo \"angle {angle} waffle $&error_w cc $&error_c\"",
-            "if abs(error_w) > abs(const.worst_w)", "let const.worst_w = error_w",
-            f"let const.angle_w = {angle}", "end",
-            "if abs(error_c) > abs(const.worst_c)", "let const.worst_c = error_c",
-            f"let const.angle_c = {angle}", "end",
         ]
-    lines += [
-        "setplot const",
-        "let waffle_to_cc_ratio = abs(worst_w) / abs(worst_c)",
-        "echo \"waffle_worst_pct = $&worst_w\"",
-        "echo \"waffle_worst_angle_deg = $&angle_w\"",
-        "echo \"cc_worst_pct = $&worst_c\"",
-        "echo \"cc_worst_angle_deg = $&angle_c\"",
-        "echo \"waffle_to_cc_ratio = $&waffle_to_cc_ratio\"",
-        ".endc", ".end",
-    ]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -115,13 +101,21 @@ def main():
     run = subprocess.run(["ngspice", "-b", "gradient.sp"], cwd=work,
                          capture_output=True, text=True)
     (work / "gradient.log").write_text(run.stdout + run.stderr)
-    figures = [line for line in run.stdout.splitlines()
-               if " = " in line and line.split(" = ")[0] in
-               ("waffle_worst_pct", "waffle_worst_angle_deg", "cc_worst_pct",
-                "cc_worst_angle_deg", "waffle_to_cc_ratio")]
-    if run.returncode != 0 or len(figures) != 5 or "rror" in run.stdout + run.stderr:
+    if run.returncode != 0 or "Error" in run.stdout + run.stderr:
         sys.exit(f"gradient: ngspice failed, see {work / 'gradient.log'}")
-    print("\n".join(figures))
+    try:
+        errors = gradient.parse_angles(run.stdout, ANGLES)
+    except ValueError as error:
+        sys.exit(f"gradient: {error}; see {work / 'gradient.log'}")
+    waffle_angle, waffle_worst = gradient.worst({a: e[0] for a, e in errors.items()})
+    cc_angle, cc_worst = gradient.worst({a: e[1] for a, e in errors.items()})
+    if cc_worst == 0:
+        sys.exit("gradient: the common-centroid mirror shows no error at any angle")
+    print(f"waffle_worst_pct = {waffle_worst:.6g}")
+    print(f"waffle_worst_angle_deg = {waffle_angle}")
+    print(f"cc_worst_pct = {cc_worst:.6g}")
+    print(f"cc_worst_angle_deg = {cc_angle}")
+    print(f"waffle_to_cc_ratio = {abs(waffle_worst) / abs(cc_worst):.6g}")
 
 
 if __name__ == "__main__":

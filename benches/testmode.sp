@@ -89,6 +89,8 @@ foreach bit 0 1 2 3 4 5 6 7 8
   let weight = 2 * weight
 end
 let overrange = v(ovr)[last] gt half
+meas tran t_done when v(done)=$&half rise=1
+let count = count * (t_done gt 0)
 meas tran t_ref when v(ref_o)=$&half rise=1
 meas tran t_cross when v(xdut.vout)=v(vcm) rise=1 from=$&t_ref
 let frac = (t_cross - floor((t_ref - 0.25n) / period) * period - 0.25n) / period

@@ -102,3 +102,32 @@ def worst(errors):
         raise ValueError("no angles to choose from")
     angle = max(errors, key=lambda a: abs(errors[a]))
     return angle, errors[angle]
+
+
+# ----------------------------------------------------------------------------
+# Bench output
+# ----------------------------------------------------------------------------
+
+def parse_angles(text, angles):
+    """{angle: (waffle %, cc %)} from the bench's 'angle A waffle X cc Y' lines."""
+    result = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "angle":
+            continue
+        if len(words) != 6 or words[2] != "waffle" or words[4] != "cc":
+            raise ValueError(f"garbled angle line: '{line}'")
+        try:
+            angle = int(words[1])
+            values = (float(words[3]), float(words[5]))
+        except ValueError:
+            raise ValueError(f"garbled angle line: '{line}'") from None
+        if not all(math.isfinite(v) for v in values):
+            raise ValueError(f"angle line without a finite value: '{line}'")
+        if angle in result:
+            raise ValueError(f"angle {angle} appears twice")
+        result[angle] = values
+    missing = sorted(set(angles) - set(result))
+    if missing:
+        raise ValueError(f"no result for angles {missing}")
+    return result

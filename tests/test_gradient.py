@@ -65,3 +65,21 @@ def test_worst_picks_largest_magnitude_in_either_order():
 def test_garbled_input_fails(call):
     with pytest.raises(ValueError):
         call()
+
+
+def test_parse_angles_reads_every_angle():
+    text = "noise\nangle 0 waffle 0.01 cc -0.5\nangle 15 waffle -0.02 cc 1.5e-1\n"
+    assert gradient.parse_angles(text, [0, 15]) == {0: (0.01, -0.5), 15: (-0.02, 0.15)}
+
+
+@pytest.mark.parametrize("text", [
+    "angle 0 waffle 0.01 cc -0.5\n",                                    # angle 15 missing
+    "angle 0 waffle 0.01 cc -0.5\nangle 15 waffle cc 0.1\n",             # value missing
+    "angle 0 waffle 0.01 cc -0.5\nangle 15 waffle x cc 0.1\n",           # not a number
+    "angle 0 waffle 0.01 cc -0.5\nangle 15 waffle nan cc 0.1\n",         # not finite
+    "angle 0 waffle 0.01 cc -0.5\nangle 0 waffle 0.01 cc -0.5\nangle 15 waffle 0 cc 0\n",
+    "angle 0 waffle 0.01 cc -0.5\nangle 15 cc 0.1 waffle 0.2\n",         # swapped columns
+])
+def test_parse_angles_refuses_garbled_output(text):
+    with pytest.raises(ValueError):
+        gradient.parse_angles(text, [0, 15])

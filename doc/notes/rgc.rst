@@ -39,7 +39,7 @@ Port      Direction  Function
 WE        in         cell current, 0 to 2 uA, C_CELL 100 nF to 100 uF
 VWE       in         working-electrode potential, 1.30 V
 ICELL     out        cell current to the steering switches, near 1.0 V
-WE_PRE    in         precharge, VDDD levels, high while RST_N is low
+WE_PRE    in         precharge, VDDD levels, high once RST_N is held low
 VBN       in         bias, 1.67 uA for each um of nfet_01v8 at L = 2
 VDDA      supply     1.62 to 1.98 V
 VSS       ground
@@ -165,6 +165,8 @@ takes longer than the RC time alone. RST_N must stay low for
 
 to bring WE within 1 mV of VWE. With R_VWE = 100 Ohm this is 234 us at
 100 nF and 0.234 s at 100 uF. The startup bench uses exactly this time.
+The sequencer raises WE_PRE only after RST_N has been low for 32 clock
+periods, so those 0.8 us add to t_low.
 
 Just after release WE is still at VWE and ICELL carries only the part of
 the cell current that did not flow through the switch. ICELL then reaches
