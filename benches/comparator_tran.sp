@@ -3,14 +3,15 @@
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-.param vdd    = 1.8
 .param vcm    = 1.0
 .param od     = 0.2m
 .param period = 25n
 .param edge   = 0.5n
-.param t_stop = 2375n
+.param t_az   = 150n
+.param t_stop = {t_az + 2375n}
 .csparam vdd    = {vdd}
 .csparam period = {period}
+.csparam t_az   = {t_az}
 .csparam t_stop = {t_stop}
 
 * ----------------------------------------------------------------------------
@@ -30,38 +31,48 @@ VCLK clk_src 0 PULSE(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 RCLK clk_src clk 100
 
 * ----------------------------------------------------------------------------
+* Auto-zero
+* ----------------------------------------------------------------------------
+* AZ is high for the first 6 periods with INP at INN, and falls 0.3 ns after
+* a rising CLK edge, as RST_INT does from the sequencer's flop.
+VAZ  az_src  0 PWL(0 {vdd} {t_az+0.3n} {vdd} {t_az+0.8n} 0)
+RAZ  az_src  az 2k
+
+* ----------------------------------------------------------------------------
 * Inputs
 * ----------------------------------------------------------------------------
 * INN is VCM through the pin's source resistance. INP is the integrator
-* output, changed 2 ns into each period, while the latch is in reset.
-* Periods 0 to 13 hold the values below, then INP ramps from -1 mV to +1 mV
-* and back over 40 periods each way.
+* output, at INN through the auto-zero and then changed 2 ns into each
+* period, while the latch is in reset. Counting from the end of the
+* auto-zero, periods 0 to 13 hold the values below, then INP ramps from
+* -1 mV to +1 mV and back over 40 periods each way.
 *   period  0  1  2     3    4    5     6   7   8   9   10    11  12   13
 *   INP    +od +od 0.25 1.3  0.6  1.15 -od +od -od +od 0.25 +od 1.3 -od
 VINN inn_src 0 {vcm}
 RINN inn_src inn 1k
 VINP inp_src 0 PWL(
-+ 0      {vcm+od}
-+ 52n    {vcm+od}   52.5n  0.25
-+ 77n    0.25       77.5n  1.3
-+ 102n   1.3        102.5n 0.6
-+ 127n   0.6        127.5n 1.15
-+ 152n   1.15       152.5n {vcm-od}
-+ 177n   {vcm-od}   177.5n {vcm+od}
-+ 202n   {vcm+od}   202.5n {vcm-od}
-+ 227n   {vcm-od}   227.5n {vcm+od}
-+ 252n   {vcm+od}   252.5n 0.25
-+ 277n   0.25       277.5n {vcm+od}
-+ 302n   {vcm+od}   302.5n 1.3
-+ 327n   1.3        327.5n {vcm-od}
-+ 352n   {vcm-od}   352.5n {vcm-1m}
-+ 1352n  {vcm+1m}   2352n  {vcm-1m} )
++ 0              {vcm}
++ {t_az+2n}      {vcm}      {t_az+2.5n}    {vcm+od}
++ {t_az+52n}     {vcm+od}   {t_az+52.5n}   0.25
++ {t_az+77n}     0.25       {t_az+77.5n}   1.3
++ {t_az+102n}    1.3        {t_az+102.5n}  0.6
++ {t_az+127n}    0.6        {t_az+127.5n}  1.15
++ {t_az+152n}    1.15       {t_az+152.5n}  {vcm-od}
++ {t_az+177n}    {vcm-od}   {t_az+177.5n}  {vcm+od}
++ {t_az+202n}    {vcm+od}   {t_az+202.5n}  {vcm-od}
++ {t_az+227n}    {vcm-od}   {t_az+227.5n}  {vcm+od}
++ {t_az+252n}    {vcm+od}   {t_az+252.5n}  0.25
++ {t_az+277n}    0.25       {t_az+277.5n}  {vcm+od}
++ {t_az+302n}    {vcm+od}   {t_az+302.5n}  1.3
++ {t_az+327n}    1.3        {t_az+327.5n}  {vcm-od}
++ {t_az+352n}    {vcm-od}   {t_az+352.5n}  {vcm-1m}
++ {t_az+1352n}   {vcm+1m}   {t_az+2352n}   {vcm-1m} )
 RINP inp_src inp 1k
 
 * ----------------------------------------------------------------------------
 * Comparator and load
 * ----------------------------------------------------------------------------
-XCMP inp inn clk cmp vbn vddc 0 comparator
+XCMP inp inn clk az cmp vbn vddc 0 comparator
 CCMP cmp 0 10f
 
 .control
@@ -77,7 +88,8 @@ let vdiff = v(inp_src) - v(inn_src)
 * Decisions
 * ----------------------------------------------------------------------------
 * CMP is read 24.5 ns into each period, just before the sequencer registers
-* it. Each entry is a period and the CMP that it must give.
+* it. Each entry is a period after the auto-zero and the CMP that it must
+* give.
 compose large_period values 2 3 4 5 10 12
 compose large_expect values 0 1 0 1 0 1
 compose small_period values 6 7 8 9 11 13
@@ -86,7 +98,7 @@ compose small_expect values 0 1 0 1 1 0
 let sign_ok = 1
 let i = 0
 while i < length(large_period)
-  let t_read = (large_period[i] + 0.98) * period
+  let t_read = (large_period[i] + 0.98) * period + t_az
   let level = -1
   meas tran level FIND v(cmp) AT=$&t_read
   if (level > half) ne large_expect[i]
@@ -100,8 +112,8 @@ let resolves = 1
 let delay = vector(length(small_period))
 let i = 0
 while i < length(small_period)
-  let t_read = (small_period[i] + 0.98) * period
-  let t_from = small_period[i] * period
+  let t_read = (small_period[i] + 0.98) * period + t_az
+  let t_from = small_period[i] * period + t_az
   let level = -1
   let t_fall = 0
   let t_cmp = 0
@@ -127,8 +139,8 @@ end
 * ----------------------------------------------------------------------------
 * Trip points of the two ramps, from the source voltages so that kickback
 * on the pins does not enter.
-let t_up = 352n
-let t_down = 1352n
+let t_up = t_az + 352n
+let t_down = t_az + 1352n
 let t_trip_up = 0
 let t_trip_down = 0
 meas tran t_trip_up WHEN v(cmp)=$&half RISE=1 TD=$&t_up
@@ -145,8 +157,8 @@ end
 * ----------------------------------------------------------------------------
 * Kickback and supply
 * ----------------------------------------------------------------------------
-let t_from = 6 * period
-let t_to = 10 * period
+let t_from = 6 * period + t_az
+let t_to = 10 * period + t_az
 let kick = v(inn) - v(inn_src)
 meas tran kick_max MAX kick FROM=$&t_from TO=$&t_to
 meas tran kick_min MIN kick FROM=$&t_from TO=$&t_to

@@ -1,11 +1,11 @@
 * ============================================================================
-* comparator.spice   preamplifier, clocked latch and SR output latch
+* comparator.spice   auto-zeroed preamplifier, clocked latch and SR latch
 * ============================================================================
 
-.subckt comparator INP INN CLK CMP VBN VDDA VSS
+.subckt comparator INP INN CLK AZ CMP VBN VDDA VSS
 
 * ----------------------------------------------------------------------------
-* Preamplifier
+* First stage
 * ----------------------------------------------------------------------------
 
 * tail
@@ -23,7 +23,6 @@ XP2  DP   INN  TAIL VSS  sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1
 * loads
 * Each diode has a cross-coupled device of 0.6 of its width beside it, so the
 * load conductance falls to 0.25 of the diode alone and the gain is near 8.
-* The ratio stays below 1 at every corner, so the stage never latches.
 XPD1 DN   DN   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 nf=1
 + ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPD2 DP   DP   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=3 L=0.5 nf=1
@@ -33,30 +32,107 @@ XPX1 DN   DP   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.8 L=0.5 nf=1
 XPX2 DP   DN   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.8 L=0.5 nf=1
 + ad=0.522 as=0.522 pd=4.18 ps=4.18
 
+* offset storage
+* 32 fF, four times the second-stage gate, bottom plates on the driven side.
+* Larger plates slowed the first stage too much to recover from 0.25 V.
+XC1N DN   GN   sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XC1P DP   GP   sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+
+* ----------------------------------------------------------------------------
+* Second stage
+* ----------------------------------------------------------------------------
+
+* tail, 6.7 uA
+XQT  TAIL2 VBN VSS  VSS  sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input pair
+* Its offset is stored on C2, so it is kept small to load C1 lightly.
+XQ1  EP   GN   TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ2  EN   GP   TAIL2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* loads
+* as the first stage, gain near 7
+XQD1 EP   EP   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XQD2 EN   EN   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.5 nf=1
++ ad=0.435 as=0.435 pd=3.58 ps=3.58
+XQX1 EP   EN   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.9 L=0.5 nf=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38
+XQX2 EN   EP   VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=0.9 L=0.5 nf=1
++ ad=0.261 as=0.261 pd=2.38 ps=2.38
+
+* offset storage
+XC2N EN   LN   sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XC2P EP   LP   sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+
+* ----------------------------------------------------------------------------
+* Auto-zero
+* ----------------------------------------------------------------------------
+* While AZ is high, GN, GP, LN and LP are held at INN. C1 then stores the
+* first-stage output at the reset level of INP, and C2 the second-stage
+* offset. Every held node sits near 1.0 V and moves by 0.55 V at most while
+* the integrator runs, so the switches stay off with their wells on the
+* rails, even at 125 C.
+
+* drivers
+XAZN AZB  AZ   VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XAZP AZB  AZ   VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XADN AZD  AZB  VSS  VSS  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XADP AZD  AZB  VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* transmission gates to INN, minimum lvt
+XGNN GN   AZD  INN  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGNP GN   AZB  INN  VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGPN GP   AZD  INN  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XGPP GP   AZB  INN  VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLNN LN   AZD  INN  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLNP LN   AZB  INN  VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLPN LP   AZD  INN  VSS  sky130_fd_pr__nfet_01v8_lvt W=0.5 L=0.35 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLPP LP   AZB  INN  VDDA sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * ----------------------------------------------------------------------------
 * Latch
 * ----------------------------------------------------------------------------
-* Resets while CLK is high and regenerates while it is low. LA falls when
-* INP is above INN.
+* Resets while CLK or AZ is high and regenerates while both are low. LA
+* falls when INP is above INN. It is held in reset through AZ, so no
+* decision kicks LN or LP while the auto-zero switches open.
 
-* clock inverter
-XCKN CLKB CLK  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
+* clock gate, NOR of CLK and AZ
+XCKN1 CLKB CLK  VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCKP CLKB CLK  VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCKN2 CLKB AZ   VSS  VSS  sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCKP1 CKM  AZ   VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCKP2 CLKB CLK  CKM  VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail
 XLT  TL   CLKB VSS  VSS  sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* lvt for the 0.8 V preamplifier output at slow_cold. Kept small: as NA and
-* NB fall, each gate is kicked down in step with its own drain current, which
-* works against the input. At W = 2 the kick outgrew a 0.2 mV input at
-* fast_hot and the decision came out inverted.
-XL1  NA   DP   TL   VSS  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1
+* lvt at the 1.0 V of INN. Kept small: as NA and NB fall, each gate is kicked
+* down in step with its own drain current, which works against the input.
+* LN and LP hang on C2 alone, and W = 2 lost the 0.2 mV decisions.
+XL1  NA   LP   TL   VSS  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL2  NB   DN   TL   VSS  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1
+XL2  NB   LN   TL   VSS  sky130_fd_pr__nfet_01v8_lvt W=1 L=0.35 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross-coupled pairs

@@ -5,62 +5,96 @@ Comparator
 1 Design
 ========
 
-The comparator is a continuous preamplifier followed by a clocked latch and a
-set-reset output latch. The preamplifier is an nfet_01v8_lvt pair with its tail
-mirrored from VBN and pfet_01v8_lvt loads. Each load is a diode with a
-cross-coupled device of 0.6 of its width beside it, which cuts the
-differential load conductance to a quarter and gives a gain near 6 to 8. The
-ratio stays below 1 at every corner, so the stage itself never latches. With
-INP anywhere from 0.25 to 1.3 V one side of the pair is simply cut off, so
-the sign holds over the whole range of VOUT.
+The comparator is an auto-zeroed two-stage preamplifier followed by a clocked
+latch and a set-reset output latch. Both preamplifier stages are
+nfet_01v8_lvt pairs with tails mirrored from VBN and pfet_01v8_lvt loads.
+Each load is a diode with a cross-coupled device of 0.6 of its width beside
+it, which lowers the differential load conductance and gives a gain near 7
+a stage. The ratio stays below 1 at every corner, so neither stage latches.
 
-The latch is a StrongARM stage clocked by an inverted copy of CLK. It resets
-while CLK is high and regenerates from the falling edge, so the decision is
-taken at that edge. Its outputs drive two inverters, and these set a NOR latch.
-Both inverter outputs are low through CLK high, so CMP holds the last decision
-across the rising edge at which the sequencer registers it. CMP is high when
-INP is above INN. Sizes come from design/size_comparator.py.
+The first stage compares INP (VOUT) with INN (VCM). Its outputs DN and DP
+drive the second-stage gates GN and GP through two 32 fF MIM capacitors
+(C1), and the second-stage outputs EN and EP drive the latch inputs LN and
+LP through two more (C2). While AZ is high, GN, GP, LN and LP are held at
+INN by transmission gates. C1 then stores the first-stage output at the
+reset level of VOUT, and C2 stores the second-stage offset. AZ is RST_INT,
+so during RESET, DONE and idle the integrator holds VOUT at VCM plus the OTA
+offset, and the stored state cancels the OTA offset as well as both
+preamplifier offsets. The comparator trips when VOUT returns to its own
+reset level, which is charge balance. What remains is the latch offset
+divided by the preamplifier gain (about 35 to 40) and the mismatch of the
+switch charge injection.
+
+Every held node sits near 1.0 V. While the integrator runs, the first stage
+saturates and the held nodes move by up to 0.55 V, but they stay well inside
+the rails at every corner, so the switches remain off and no junction
+conducts. The charge returns to its stored value when VOUT comes back.
+
+The latch is a StrongARM stage clocked by the NOR of CLK and AZ. It resets
+while either is high and regenerates from the falling CLK edge, so the
+decision is taken at that edge. It is held in reset through the auto-zero,
+so that no decision kicks LN or LP while the switches open. Its outputs
+drive two inverters, and these set a NOR latch. Both inverter outputs are
+low while the latch resets, so CMP holds the last decision across the rising
+edge at which the sequencer registers it, and through the auto-zero. CMP is
+high when INP is above its level at the end of AZ. Sizes come from
+design/size_comparator.py.
 
 The ports are listed below.
 
-=====  =========  ===============================================
+=====  =========  ========================================================
 Port   Direction  Function
-=====  =========  ===============================================
+=====  =========  ========================================================
 INP    in         integrator output VOUT
-INN    in         threshold, VCM
+INN    in         VCM, and the level of the held nodes
 CLK    in         40 MHz clock at VDDD levels, decides on the fall
-CMP    out        1 when INP is above INN, held through CLK high
+AZ     in         auto-zero while high, RST_INT
+CMP    out        1 when INP is above its level at the end of AZ
 VBN    in         bias from the bias cell, 1.67 uA per um at L = 2
 VDDA   supply
 VSS    ground
-=====  =========  ===============================================
+=====  =========  ========================================================
 
 The devices that set the performance are listed below. The logic (clock
-inverter, reset devices, output latch and buffer) is at minimum length with
-the pfet twice the nfet.
+gate, auto-zero drivers, reset devices, output latch and buffer) is at
+minimum length with the pfet twice the nfet.
 
-==========  ==============  ======  =====  =======  ======================================
+==========  ==============  ======  ======  =======  ==========================================
 Device      Model           W (um)  L (um)  Current  Reason
-==========  ==============  ======  =====  =======  ======================================
-XPT         nfet_01v8       8       2      13.3 uA  mirror of VBN
-XP1, XP2    nfet_01v8_lvt   8       0.5    6.7 uA   gm/ID 17 to 24, tail 0.4 V at slow_cold
-XPD1, XPD2  pfet_01v8_lvt   3       0.5    4.2 uA   diode loads, output 0.86 V at slow_cold
-XPX1, XPX2  pfet_01v8_lvt   1.8     0.5    2.5 uA   cross-coupled, 0.6 of the diode
-XL1, XL2    nfet_01v8_lvt   1       0.35   --       latch input, small for low kickback
-XLT         nfet_01v8       2       0.15   --       latch tail on the inverted clock
-==========  ==============  ======  =====  =======  ======================================
+==========  ==============  ======  ======  =======  ==========================================
+XPT         nfet_01v8       8       2       13.3 uA  mirror of VBN
+XP1, XP2    nfet_01v8_lvt   8       0.5     6.7 uA   gm/ID 17 to 24, tail 0.4 V at slow_cold
+XPD1, XPD2  pfet_01v8_lvt   3       0.5     4.2 uA   diode loads, output 0.86 V at slow_cold
+XPX1, XPX2  pfet_01v8_lvt   1.8     0.5     2.5 uA   cross-coupled, 0.6 of the diode
+XC1N, XC1P  cap_mim_m3_1    4       4       --       32 fF, four times the second-stage gate
+XQT         nfet_01v8       4       2       6.7 uA   mirror of VBN
+XQ1, XQ2    nfet_01v8_lvt   2       0.5     3.3 uA   small, to load C1 lightly
+XQD1, XQD2  pfet_01v8_lvt   1.5     0.5     2.1 uA   diode loads
+XQX1, XQX2  pfet_01v8_lvt   0.9     0.5     1.2 uA   cross-coupled, 0.6 of the diode
+XC2N, XC2P  cap_mim_m3_1    4       4       --       32 fF
+XGNN..XLPP  lvt pair        0.5     0.35    --       transmission gates to INN
+XL1, XL2    nfet_01v8_lvt   1       0.35    --       latch input, small for low kickback
+XLT         nfet_01v8       2       0.15    --       latch tail on the gated clock
+==========  ==============  ======  ======  =======  ==========================================
 
-The input capacitance on INP is that of XP1, about 30 fF.
+The input capacitance on INP is that of XP1, about 30 fF, as before the
+auto-zero was added. The switches and capacitors hang on internal nodes and
+on INN, so the load that ota_ac assumes on VOUT is unchanged.
 
-2 Testbench
-===========
+2 Testbenches
+=============
+
+2.1 comparator_tran
+-------------------
 
 The comparator_tran testbench drives CLK from a 40 MHz bench source with
 0.5 ns edges through 100 Ohm, INN from 1.0 V through 1 kOhm, and INP from a
-stepped source through 1 kOhm. VBN comes from the bias cell fed 10 uA, and
-CMP is loaded by 10 fF. The comparator has its own supply source so that
-idd_ua is its current alone. INP changes 2 ns into each period, in the reset
-phase, and takes the values below for the first 14 periods.
+stepped source through 1 kOhm. AZ comes from a 2 kOhm source. VBN comes from
+the bias cell fed 10 uA, and CMP is loaded by 10 fF. The comparator has its
+own supply source so that idd_ua is its current alone. AZ is high for the
+first 6 periods with INP at INN, and falls 0.3 ns after a rising CLK edge.
+INP then changes 2 ns into each period, in the reset phase, and takes the
+values below for the next 14 periods.
 
 ======  =====  =====  ====  ===  ===  ====  =====  =====  =====  =====  ====  =====  ===  =====
 Period  0      1      2     3    4    5     6      7      8      9      10    11     12   13
@@ -71,10 +105,11 @@ INP     +0.2m  +0.2m  0.25  1.3  0.6  1.15  -0.2m  +0.2m  -0.2m  +0.2m  0.25  +0
 Values marked m are millivolts from INN, the others are volts. CMP is read
 at 98 % of each period. Every small step is opposite to the decision before
 it, so CMP must change at each of those falling edges, and the delay is read
-there. Periods 6, 11 and 13 follow a large input of the other sign. INP then
-ramps from -1 mV to +1 mV and back over 40 periods each way, and the trip
-points of the two ramps give the offset and the hysteresis to within the
-50 uV step of one period.
+there. Periods 6, 11 and 13 follow a large input of the other sign, so they
+also check that the preamplifier recovers from saturation within one
+period. INP then ramps from -1 mV to +1 mV and back over 40 periods each
+way, and the trip points of the two ramps give the offset left after the
+auto-zero and the hysteresis, to within the 50 uV step of one period.
 
 The figures are listed below.
 
@@ -84,7 +119,7 @@ Figure         Meaning
 delay_ns       falling CLK to CMP at half supply, worst of the six 0.2 mV decisions
 resolves       1 when all six 0.2 mV decisions are correct
 sign_ok        1 when all six large inputs (0.25 to 1.3 V) give the right sign
-offset_mv      mean of the two ramp trip points
+offset_mv      mean of the two ramp trip points, after the auto-zero
 hysteresis_mv  rising trip point less the falling one
 kick_mv        largest glitch on INN behind its 1 kOhm, periods 6 to 9
 idd_ua         mean comparator supply current, periods 6 to 9
@@ -93,27 +128,90 @@ idd_ua         mean comparator supply current, periods 6 to 9
 The time step is limited to 50 ps. A 0.2 ns limit let the latch regenerate
 within one step, and decisions came out on either side.
 
+2.2 offset_mc
+-------------
+
+The offset_mc testbench measures the error that the converter sees at charge
+balance, with mismatch (`mc_mm_switch` = 1, one fixed seed a sample). It
+holds the bias cell, the switches block, the integrator and the comparator,
+with INP on VOUT, INN on VCM (1.0 V through 100 Ohm) and AZ on RST_INT. All
+three currents are dumped, and a bench current source of 1 GOhm on SUM
+supplies the charge. RST_INT is high at the operating point and opens for 10
+periods, in which ISUM leaves VOUT 2 LSB above balance as at the end of
+DEINT. It then closes for the 6 periods of DONE and RESET, and opens on a
+rising CLK edge. The reset level is the mean VOUT over the last two periods
+of the reset.
+
+ISUM then takes VOUT down and ramps it back up. A coarse pass ramps at the
+DEINT slope (1 LSB a period) from 24 LSB below. A second pass from its own
+operating point starts 2 LSB below the coarse trip and ramps at 0.05 LSB a
+period. The decision edge is the last falling CLK edge before CMP rises, and
+the trip level is the mean VOUT over the period before it, good to
+0.025 LSB. The LSB is taken from the coarse ramp slope, so it follows
+C_INT at each corner.
+
+The figures are listed below.
+
+==========  ===============================================================
+Figure      Meaning
+==========  ===============================================================
+offset_lsb  trip level less reset level, in LSB (99 if no trip was found)
+inject_lsb  VOUT step when RST_INT opens, in LSB
+lsb_mv      LSB at VOUT, 2 uA over one period on the measured C_INT
+==========  ===============================================================
+
 3 Results
 =========
 
 The results below are from the schematic, comparator_tran, at each corner.
-The offset is nominal, without mismatch.
+The offset is the nominal residue after the auto-zero, without mismatch.
 
 =============  ========  =========  ========  ============
 Figure         tt        slow_cold  fast_hot  Target
 =============  ========  =========  ========  ============
-delay_ns       0.58      1.37       0.39      10 or less
+delay_ns       0.71      1.46       0.56      10 or less
 resolves       1         1          1         1
 sign_ok        1         1          1         1
-offset_mv      -0.0003   -0.0003    -0.0003   under 0.5
-hysteresis_mv  0.045     0.050      0.044     one ramp step
-kick_mv        3.3       1.8        6.1       --
-idd_ua         16.9      16.0       19.7      30
+offset_mv      -0.0003   -0.0002    -0.0002   under 0.54
+hysteresis_mv  0.045     0.048      0.045     one ramp step
+kick_mv        0.11      0.33       0.16      --
+idd_ua         22.9      21.9       26.6      30
 =============  ========  =========  ========  ============
 
-Two further runs at fast_hot passed. With the supply at 1.62 V the delay was
-0.56 ns, and with a 0.05 mV overdrive it was 0.40 ns. One corner takes about
-15 s of CPU.
+One corner takes about 25 s of CPU.
+
+The results below are from the schematic, offset_mc, at tt over 30 seeds,
+before and after the auto-zero. The nominal row is a single run without
+mismatch.
+
+==========================  ===============  ===============  =============
+Figure                      Before           After            Target
+==========================  ===============  ===============  =============
+offset_lsb, sigma           4.26             0.28             under 0.15
+offset_lsb, mean            -0.08            -0.02            --
+offset_lsb, range           -8.83 to 5.81    -0.50 to 0.51    well under 1
+offset_lsb, nominal         --               0.006            under 0.3
+reset level, sigma (mV)     2.40             2.40             --
+==========================  ===============  ===============  =============
+
+Before the auto-zero the OTA offset alone (the spread of the reset level) is
+1.3 LSB sigma, and the preamplifier and latch add about 4 LSB. Without
+mismatch, offset_mc after the auto-zero gives 0.004 LSB at slow_cold and
+0.013 LSB at fast_hot. A sample takes 75 to 120 s of CPU.
+
+The sigma after the auto-zero misses its 0.15 LSB target. In a
+comparator-only run on one seed, the latch tripped with 24.5 mV between LP
+and LN, which the preamplifier gain of about 34 refers to 0.73 mV at the
+input. The latch offset, which the
+auto-zero cannot reach, is therefore the dominant term. A higher second-stage
+gain or a larger latch pair lost the 0.2 mV decisions after large inputs,
+so a further gain stage with its own storage, or a trim of the latch, is
+needed to meet the target.
+
+The conv bench at tt with this comparator gives codes 32, 128 and 224,
+fractional counts 31.997, 127.86 and 223.73, a gain error of -0.14 % and
+85.1 uA from VDDA, against 32, 128 and 224 and 78.9 uA with the comparator
+before the auto-zero.
 
 4 Failures met
 ==============
@@ -135,3 +233,26 @@ Each failure seen during design is listed below with its cause and fix.
    which works against the input. On the high-impedance preamplifier output
    this kick outgrew the 1.1 mV that reached the latch. The pair was cut to
    W = 1 um, which passes at every corner and at 0.05 mV.
+4. Without auto-zero, offset_mc gave 4.3 LSB sigma over 30 seeds, and one
+   seed tripped 8.8 LSB below the reset level. The preamplifier and latch
+   offsets, and not the OTA, dominated. The auto-zero of section 1 was added.
+5. A first auto-zero stored both stages on 100 fF capacitors, with a
+   second stage cross-coupled at 0.73 and a latch pair of W = 2 um. The
+   second stage took more than 10 ns to leave saturation, and the 0.2 mV
+   decisions after the 1.15 V and 0.25 V inputs were wrong at tt.
+6. The second stage was then auto-zeroed by shorting its gates to its
+   drains, with 100 fF on C1 and a pair of W = 4 um. The first stage was
+   still 1.4 mV from its final output 10 ns after a 1.15 V input, so period
+   6 failed. C1 was cut to 32 fF and the pair to W = 2 um, which passed
+   at tt.
+7. In that version the held gates sat at the second-stage output, VDDA less
+   0.3 V at fast_hot, and rose toward VDDA whenever the first stage
+   saturated. An lvt pfet switch leaked the stored charge at 125 C, which
+   gave 1.5 mV of negative hysteresis and wrong decisions. A pfet_01v8
+   switch left 0.32 mV of offset after the large inputs. The gate-to-drain
+   auto-zero also left the second-stage offset divided by only 5, and single
+   seeds reached 1.1 mV. Both stages now store on 32 fF with every held node
+   at INN, which passes at every corner with no residue at fast_hot.
+8. A second stage cross-coupled at 0.73 for more gain, or a latch pair of
+   W = 2 um behind 100 fF on C2, lost the 0.2 mV decisions after large inputs
+   at tt. Latch cross-coupled pairs at L = 0.5 um did not reduce the spread.
