@@ -7,7 +7,7 @@ CONFIG  := signoff/dualslope.toml
 BUILD   := build
 VVP     := $(BUILD)/dualslope_seq.vvp $(BUILD)/seq_x3.vvp
 
-.PHONY: all deps build rtl waffle gmid conv testmode test pytest signoff corners clean
+.PHONY: all deps build rtl waffle gmid conv testmode offset-mc test pytest signoff clean
 
 all: deps build conv
 
@@ -59,6 +59,11 @@ conv: build
 
 testmode: build
 	signoff sim $(CONFIG) testmode --corner tt
+
+# 30 fixed-seed samples of the offset left at charge balance, about an hour
+# of CPU, so it stays out of CI
+offset-mc: build
+	signoff sim $(CONFIG) offset_mc --corner tt --samples 30
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

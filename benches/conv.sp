@@ -105,7 +105,7 @@ X3 vdda3 clk cmp3 int3 tst3 ref3 rst3 pre3 channel icell=1.75u
 
 .control
 set num_threads=1
-save clk start done1 done2 done3 ref1_o ref2_o ref3_o x1.xdut.vout x2.xdut.vout x3.xdut.vout
+save clk start done1 done2 done3 ref1_o ref2_o ref3_o rst1_o rst2_o rst3_o x1.xdut.vout x2.xdut.vout x3.xdut.vout
 + x1.vcm x2.vcm x3.vcm i(VDDA1) i(VDDA2) i(VDDA3)
 + d1_8 d1_7 d1_6 d1_5 d1_4 d1_3 d1_2 d1_1 d1_0
 + d2_8 d2_7 d2_6 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0
@@ -116,7 +116,10 @@ tran 0.5n 14.4u
 * Codes, fractional counts and supply current
 * ----------------------------------------------------------------------------
 * The fractional count is the time from the clock edge that starts DEINT to
-* VOUT crossing VCM, in periods; the code is the DOUT word after DONE.
+* VOUT's return to its level 2 ns before RST_INT opens, in periods; the code
+* is the DOUT word after DONE. That level is the one the auto-zeroed
+* comparator stores, so the count holds charge balance and the integrator's
+* delay but not the OTA's offset, which the auto-zero removes.
 
 let half = v(start)[0] / 2
 let period = 25n
@@ -144,9 +147,18 @@ let code_175 = code_175 * (t_done3 gt 0)
 meas tran t_ref1 when v(ref1_o)=$&half rise=1
 meas tran t_ref2 when v(ref2_o)=$&half rise=1
 meas tran t_ref3 when v(ref3_o)=$&half rise=1
-meas tran t_cross1 when v(x1.xdut.vout)=v(x1.vcm) rise=1 from=$&t_ref1
-meas tran t_cross2 when v(x2.xdut.vout)=v(x2.vcm) rise=1 from=$&t_ref2
-meas tran t_cross3 when v(x3.xdut.vout)=v(x3.vcm) rise=1 from=$&t_ref3
+meas tran t_rst1 when v(rst1_o)=$&half fall=1
+meas tran t_rst2 when v(rst2_o)=$&half fall=1
+meas tran t_rst3 when v(rst3_o)=$&half fall=1
+let t_az1 = t_rst1 - 2n
+let t_az2 = t_rst2 - 2n
+let t_az3 = t_rst3 - 2n
+meas tran v_az1 find v(x1.xdut.vout) at=$&t_az1
+meas tran v_az2 find v(x2.xdut.vout) at=$&t_az2
+meas tran v_az3 find v(x3.xdut.vout) at=$&t_az3
+meas tran t_cross1 when v(x1.xdut.vout)=$&v_az1 rise=1 from=$&t_ref1
+meas tran t_cross2 when v(x2.xdut.vout)=$&v_az2 rise=1 from=$&t_ref2
+meas tran t_cross3 when v(x3.xdut.vout)=$&v_az3 rise=1 from=$&t_ref3
 let frac_025 = (t_cross1 - floor((t_ref1 - 0.25n) / period) * period - 0.25n) / period
 let frac_100 = (t_cross2 - floor((t_ref2 - 0.25n) / period) * period - 0.25n) / period
 let frac_175 = (t_cross3 - floor((t_ref3 - 0.25n) / period) * period - 0.25n) / period

@@ -59,7 +59,7 @@ RPRE pre_o we_pre 2k
 
 .control
 set num_threads=1
-save start done ovr ref_o xdut.vout vcm vdda iref itest i(VVCM)
+save start done ovr ref_o rst_o xdut.vout vcm vdda iref itest i(VVCM)
 + d_8 d_7 d_6 d_5 d_4 d_3 d_2 d_1 d_0
 tran 0.5n 27u
 
@@ -92,7 +92,10 @@ let overrange = v(ovr)[last] gt half
 meas tran t_done when v(done)=$&half rise=1
 let count = count * (t_done gt 0)
 meas tran t_ref when v(ref_o)=$&half rise=1
-meas tran t_cross when v(xdut.vout)=v(vcm) rise=1 from=$&t_ref
+meas tran t_rst when v(rst_o)=$&half fall=1
+let t_az = t_rst - 2n
+meas tran v_az find v(xdut.vout) at=$&t_az
+meas tran t_cross when v(xdut.vout)=$&v_az rise=1 from=$&t_ref
 let frac = (t_cross - floor((t_ref - 0.25n) / period) * period - 0.25n) / period
 let ratio_count = 512 / count
 let ratio_error_pct = 100 * (ratio_count / ratio_dc - 1)

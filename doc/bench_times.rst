@@ -12,11 +12,12 @@ complete converters for 14.4 us in one transient.
 =================  ===========  ===================================
 Bench              Corner       User CPU time
 =================  ===========  ===================================
-conv               tt           5 min 28 s
-conv               slow_cold    6 min 05 s
-conv               fast_hot     5 min 46 s
+conv               tt           8 min 17 s
+conv               slow_cold    6 min 05 s (before auto-zero)
+conv               fast_hot     5 min 46 s (before auto-zero)
 testmode           tt           2 min 14 s
-comparator_tran    tt           15 s
+comparator_tran    tt           20 s
+offset_mc          tt           75 to 120 s a sample, 30 samples
 switches_tran      tt           4 s
 ota_ac             tt           1.3 s
 rgc_ac             tt           1.9 s
@@ -31,5 +32,6 @@ mirror_dc          tt           about 1 s a sample, 30 samples
 --------
 
 A whole ``signoff run`` simulates conv at three corners and every other bench
-at its corners, about 25 CPU-minutes, which fits both the 30-minute aim on
-8 cores and the 120-minute limit on 2 cores.
+that a row reads at its corners. offset_mc is not run there, because
+30 samples cost 40 to 60 CPU-minutes; ``make offset-mc`` runs it and its
+result is kept in the design review table.

@@ -4,7 +4,7 @@ Design Review Findings
 1 Findings
 ----------
 
-The plan of the converter was reviewed before design by reading and hand
+The architecture of the converter was reviewed before design by reading and hand
 calculation, and again later in a second pass. The table below keeps every
 finding with its failing case, its severity, the change made, and the bench
 or run that shows the change at work. Figures are from the schematic unless
@@ -103,8 +103,12 @@ a row says otherwise. "Not yet" names the part that will carry the test.
      - random OTA and preamplifier offset of about 2 mV sigma is over one
        count, and spoils the test-mode ratio and the lowest codes.
      - high
-     - auto-zero of the comparator on VOUT during RESET
-     - offset_mc, 30 fixed seeds
+     - auto-zero of both comparator preamplifier stages while RST_INT is
+       high, with the first stage on VOUT against VCM, so the OTA's offset is
+       stored as well
+     - offset_mc at tt over 30 fixed seeds: 4.26 LSB sigma before, 0.28 LSB
+       sigma after (make offset-mc, outside CI because of its CPU time); the
+       rest is the latch's own offset
    * - C3
      - 100 uF cell at 0 V and a short RST_N: WE is not precharged and the
        converter reads 0 for minutes.

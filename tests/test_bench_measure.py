@@ -50,25 +50,36 @@ def bits(name, code):
     return "\n".join(f"V{name}_{k} {name}_{k} 0 {VDDD if code >> k & 1 else 0}" for k in range(9))
 
 
-def ramp(cross, rising=True):
-    """VOUT: down during integration, then through VCM at `cross`."""
-    low, high = (0.9, 1.1) if rising else (1.1, 0.9)
-    return f"PWL(0 1.0 20n {low} {REF} {low} {2 * cross - REF} {high})"
+RST_FALL = 950e-9                      # RST_INT opens and integration starts
+
+
+def ramp(cross, rising=True, level=1.0):
+    """VOUT: at `level` through reset, down during integration, then back
+    through `level` at `cross`."""
+    low, high = (level - 0.1, level + 0.1) if rising else (level + 0.1, level - 0.1)
+    return (f"PWL(0 {level} {RST_FALL} {level} {RST_FALL + 20e-9} {low} "
+            f"{REF} {low} {2 * cross - REF} {high})")
+
+
+def reset(name):
+    return f"V{name} {name} 0 PWL(0 {VDDD} {RST_FALL - 0.25e-9} {VDDD} {RST_FALL + 0.25e-9} 0)"
 
 
 # ----------------------------------------------------------------------------
 # conv
 # ----------------------------------------------------------------------------
 
-def conv_circuit(fracs, codes, currents, rising=True, drop=None):
+def conv_circuit(fracs, codes, currents, rising=True, drop=None, level=1.0, no_reset=None):
     lines = [
         f"VSTART start 0 {VDDD}",
     ]
     for k, (frac, code, current) in enumerate(zip(fracs, codes, currents), start=1):
         cross = EDGE + frac * PERIOD
+        if no_reset != k:
+            lines.append(reset(f"rst{k}_o"))
         lines += [
             f".subckt dut{k}",
-            f"VOUT vout 0 {ramp(cross, rising)}",
+            f"VOUT vout 0 {ramp(cross, rising, level)}",
             f".ends dut{k}",
             f".subckt channel{k}",
             f"XDUT dut{k}",
@@ -100,6 +111,24 @@ def test_conv_known_answer(tmp_path):
     assert float(figures["idd_ua"]) == pytest.approx(80.0, rel=1e-3)
 
 
+def test_conv_counts_from_the_reset_level(tmp_path):
+    # VOUT sits 1 mV above VCM through reset, as with an OTA offset: the
+    # count runs to VOUT's return to that level, not to VCM, which it
+    # crosses 0.28 period earlier.
+    circuit = conv_circuit([31.9, 128.2, 224.1], [32, 129, 225], [80e-6] * 3, level=1.001)
+    figures, output = run(tmp_path, circuit, "conv.sp", "14.4u")
+    assert "Error" not in output
+    assert float(figures["frac_025"]) == pytest.approx(31.9, abs=2e-3)
+    assert float(figures["frac_100"]) == pytest.approx(128.2, abs=2e-3)
+    assert float(figures["frac_175"]) == pytest.approx(224.1, abs=2e-3)
+
+
+def test_conv_missing_reset_edge_fails(tmp_path):
+    circuit = conv_circuit([31.9, 128.2, 224.1], [32, 128, 224], [80e-6] * 3, no_reset=3)
+    figures, output = run(tmp_path, circuit, "conv.sp", "14.4u")
+    assert "Error" in output
+
+
 def test_conv_falling_crossing_is_no_result(tmp_path):
     circuit = conv_circuit([31.9, 128.2, 224.1], [32, 128, 224], [80e-6] * 3, rising=False)
     figures, output = run(tmp_path, circuit, "conv.sp", "14.4u")
@@ -117,7 +146,7 @@ def test_conv_missing_signal_fails(tmp_path):
 # testmode
 # ----------------------------------------------------------------------------
 
-def mode_circuit(frac, count, ratio, done=True):
+def mode_circuit(frac, count, ratio, done=True, level=1.0, with_reset=True):
     i_iref = 1e-6 + (1.8 - 0.43) / 2e9
     i_itest = 1e-6 + (1.8 - 1.0) / 2e9
     vcm_current = i_itest - ratio * i_iref
@@ -131,13 +160,15 @@ def mode_circuit(frac, count, ratio, done=True):
         f"IVCM 0 vcm_src {vcm_current:.9g}",
         "RVCM vcm_src vcm 1",
         ".subckt dut",
-        f"VOUT vout 0 {ramp(cross)}",
+        f"VOUT vout 0 {ramp(cross, True, level)}",
         ".ends dut",
         "XDUT dut",
         bits("d", count),
         "VOVR ovr 0 0",
         f"VREF ref_o 0 PWL(0 0 {REF - 0.25e-9} 0 {REF + 0.25e-9} {VDDD})",
     ]
+    if with_reset:
+        lines.append(reset("rst_o"))
     if done:
         lines.append(f"VDONE done 0 PWL(0 0 26u 0 26.0005u {VDDD})")
     else:
@@ -166,4 +197,15 @@ def test_testmode_sign_of_error(tmp_path):
 
 def test_testmode_without_done_fails(tmp_path):
     figures, output = run(tmp_path, mode_circuit(255.6, 255, 2.0, done=False), "testmode.sp", "27u")
+    assert "Error" in output
+
+
+def test_testmode_counts_from_the_reset_level(tmp_path):
+    figures, output = run(tmp_path, mode_circuit(255.6, 256, 2.0, level=0.999), "testmode.sp", "27u")
+    assert "Error" not in output
+    assert float(figures["count_frac"]) == pytest.approx(255.6, abs=2e-3)
+
+
+def test_testmode_without_reset_edge_fails(tmp_path):
+    figures, output = run(tmp_path, mode_circuit(255.6, 256, 2.0, with_reset=False), "testmode.sp", "27u")
     assert "Error" in output

@@ -10,8 +10,8 @@ constant cell current, with C_CELL = 100 nF, and is driven by its own
 instance of the sequencer. The three sequencers sit in one Verilog top
 (benches/seq_x3.sv) because ngspice loads a single Icarus simulation per
 process. The codes are read from DOUT after DONE, and the fractional counts
-from the time at which VOUT crosses VCM, counted from the clock edge that
-starts DEINT.
+from the time at which VOUT returns to its level at the end of reset,
+counted from the clock edge that starts DEINT.
 
 2 Failures Met
 --------------
@@ -38,3 +38,14 @@ starts DEINT.
    closes only after RST_N has been low for 32 clock periods, so a short
    logic reset leaves the cell alone. A deliberate precharge holds RST_N low
    for the time given in the rgc notes plus those 32 periods.
+
+2.4 The fractional count read the OTA's offset
+   The fractional count first ran to VOUT crossing VCM. Once the comparator
+   auto-zeroes on VOUT during reset, it decides when VOUT returns to its
+   reset level, which sits one OTA offset above VCM. At fast_hot that offset
+   is +0.77 to +0.92 mV with nominal devices, 0.45 period of the 1.79 mV
+   that VOUT moves in a period, so the count at 1 uA read 127.60 against
+   127.88 at the true balance point, and 0.25 uA read 31.80 with a code of
+   33 (a diagnostic copy of conv at fast_hot). The count now runs to VOUT's
+   level 2 ns before RST_INT opens, the level that the comparator stores;
+   the gain error, a difference of two counts, is the same either way.
