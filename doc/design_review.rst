@@ -4,11 +4,19 @@ Design Review Findings
 1 Findings
 ----------
 
-The architecture of the converter was reviewed before design by reading and hand
-calculation, and again later in a second pass. The table below keeps every
+The architecture of the converter was reviewed before design by reading and
+hand calculation, and again later in a second pass. The table below keeps every
 finding with its failing case, its severity, the change made, and the bench
 or run that shows the change at work. Figures are from the schematic unless
 a row says otherwise. "Not yet" names the part that will carry the test.
+
+The figures that a fix rests on are held at every corner by the project's
+own rows in the sign-off configuration, beside the specification's:
+r1_booster_margin, r2_reset_tau, r2_icell_drop, r3_frac_100,
+r4_ota_headroom, r6_itest_iref (tt only), r7_sum_leak, c1_noise_100n,
+c1_noise_100u, c3_we_error_100n, c3_we_error_100u, mirror_systematic,
+comparator_resolves and comparator_delay. The C2 offset run is a make
+target outside CI for its CPU time.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +50,9 @@ a row says otherwise. "Not yet" names the part that will carry the test.
      - high
      - OTA loop GBW 22.8 MHz or more at every corner; total delay budget
        0.35 period
-     - ota_ac gbw_mhz; conv frac_100 = 127.87 at tt (within 0.35 of 128).
-       The model's delay term: not yet, comes with the model
+     - ota_ac gbw_mhz; conv frac_100 from 127.88 to 128.01 over the three
+       corners (own row r3_frac_100). The model's delay term: not yet,
+       comes with the model
    * - R4
      - slow_cold: pfet_01v8 loads leave the OTA and preamplifier input pairs
        0 to 0.1 V of VDS.

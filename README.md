@@ -30,29 +30,41 @@ de-integrates against D2, so a production tester reads the ratio as
 
 ## 2 Results
 
-The table below gives the main figures of the last runs. Every figure is
-from the schematic netlists with nominal devices unless the row says
-otherwise; nothing is from an extracted layout yet, and the behavioural
-model does not exist yet.
+The table below gives the figures of the last whole `signoff run
+signoff/dualslope.toml` (SIGNOFF OPEN, 26 of 36 rows met; the ten open rows
+wait for the model and the sequencer's bench and flow). Every figure is from
+the schematic netlists with nominal devices unless the row says otherwise;
+nothing is from an extracted layout yet, and the behavioural model does not
+exist yet.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| Code at 0.25 uA | 32 +-1 (tt), +-3 | 32 | 32 | 32 | conv, schematic |
+| Code at 0.25 uA | 32 +-1 (tt), +-3 | 32 | 32 | 33 | conv, schematic |
 | Code at 1 uA | 128 +-1 (tt), +-3 | 128 | 128 | 128 | conv, schematic |
-| Code at 1.75 uA | 224 +-1 (tt), +-3 | 224 | 224 | 223 | conv, schematic |
-| Gain error (% FS) | +-1 | -0.14 | -0.06 | -0.21 | conv, schematic |
-| VDDA current (uA) | 200 at tt | 78.9 | 77.7 | 83.7 | conv, schematic |
+| Code at 1.75 uA | 224 +-1 (tt), +-3 | 224 | 224 | 224 | conv, schematic |
+| Fractional count at 1 uA | 128 +-0.35 (own row, R3) | 127.94 | 128.01 | 127.88 | conv, schematic |
+| Gain error (% FS) | +-1 | -0.14 | -0.11 | -0.21 | conv, schematic |
+| VDDA current (uA) | 200 at tt | 85.1 | 83.9 | 90.3 | conv, schematic |
 | Test-mode ratio error (%) | +-1 at tt | -0.066 | | | testmode, schematic |
 | OTA loop phase margin (deg) | 60 min | 76.8 | 78.7 | 65.8 | ota_ac, schematic |
 | Input loop phase margin (deg) | 60 min | 77.2 | 75.8 | 79.1 | rgc_ac, schematic |
 | Mirror ratio sigma (%) | 0.6 at tt | 0.38 | | | mirror_dc, 30 seeds, schematic |
+| Systematic mirror ratio error (%) | +-0.3 (own row) | 0.063 to 0.116 over the corners | | | mirror_op, schematic |
 | Waffle / common-centroid worst-angle error | 0.5 (stretch) | 0.006 | | | gradient, schematic |
+| Cell current noise over 6.4 us (LSB rms) | 1 (own row, C1) | 0.41 to 0.68 over corners and C_CELL | | | rgc_noise, .noise estimate, schematic |
+| WE error at release from 0 V (mV) | 1 (own row, C3) | 0.29 to 0.50 over corners and C_CELL | | | startup, schematic |
+| Offset at charge balance after auto-zero (LSB sigma) | none locked (C2) | 0.28 | | | offset_mc, 30 seeds, schematic, outside CI |
 | DNL, INL, model agreement | 0.5, 1, +-1 LSB | not built | | | model |
+
+The conv inputs sit on code boundaries (0.25 uA is exactly 32 counts), so a
+fractional count of 32.08 reads 32 or 33 depending on the comparator's
+residual offset, as at tt and fast_hot.
 
 Corners: tt is tt at 1.8 V and 27 C; slow_cold is ss at 1.62 V and -40 C
 with high resistance and capacitance; fast_hot is ff at 1.98 V and 125 C
-with low resistance and capacitance. The open items are listed in
-signoff/pending.
+with low resistance and capacitance. The rows marked "own row" are the
+project's checks of the design review findings (doc/design_review.rst); they
+run in the same `signoff run`. The open items are listed in signoff/pending.
 
 ## 3 Use
 
