@@ -141,3 +141,53 @@ layout-png: layout
 
 signoff-layout: layout
 	signoff run signoff/waffle_core.toml
+
+# ----------------------------------------------------------------------------
+# Transistor runs outside CI
+# ----------------------------------------------------------------------------
+# Whole conversions at the locked corners, each recorded in doc/runs.rst.
+# They cost hours of CPU, so they stay out of make test. benches/runs.toml
+# adds their benches and the stretch rows that the transfer table reads.
+# Give RUN_JOBS=8 on an idle machine.
+
+RUN_CONFIG  := benches/runs.toml
+RUN_CORNERS := tt,slow_cold,fast_hot,fast_hot_1v62
+RUN_JOBS    ?= 2
+RUN         := signoff sim $(RUN_CONFIG) -j $(RUN_JOBS) --corner $(RUN_CORNERS)
+
+# three currents a conv run, a dozen in all from 0 to the last code
+TRANSFER_SETS := 0,0.7u,1.5u 0.1u,0.9u,1.7u 0.3u,1.1u,1.9u 0.5u,1.3u,1.995u
+
+.PHONY: zero testmode-mm range orders conv-100u overrange transfer runs
+
+runs: range orders conv-100u overrange transfer
+
+# zero and testmode_mm also run in CI; these targets rerun them alone
+zero: build
+	$(RUN) zero --out $(BUILD)/zero
+
+testmode-mm: build
+	signoff sim $(RUN_CONFIG) testmode_mm --corner tt --samples 4 -j $(RUN_JOBS) --out $(BUILD)/testmode_mm
+
+range: build
+	$(RUN) range --out $(BUILD)/range
+
+orders: build
+	$(RUN) orders --out $(BUILD)/orders
+
+conv-100u: build
+	$(RUN) conv --at ccell=100n,100u --out $(BUILD)/conv_100u
+
+overrange: build
+	$(RUN) overrange --out $(BUILD)/overrange
+
+# conv's own rows miss away from their currents, so signoff sim ends
+# non-zero here and is let pass. The table script fails instead on a set or
+# corner that left no figures.
+transfer: build
+	@n=0; for currents in $(TRANSFER_SETS); do \
+	    n=$$((n + 1)); set -- $$(echo $$currents | tr , ' '); \
+	    echo "$(RUN) conv --at icell1=$$1 --at icell2=$$2 --at icell3=$$3 --out $(BUILD)/transfer/set$$n"; \
+	    $(RUN) conv --at icell1=$$1 --at icell2=$$2 --at icell3=$$3 --out $(BUILD)/transfer/set$$n || true; \
+	done
+	$(PYTHON) benches/transfer.py --config $(RUN_CONFIG) $(BUILD)/transfer/set*

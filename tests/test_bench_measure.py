@@ -39,13 +39,14 @@ def pulse(name, node, rise, fall):
             f"{fall - 0.25e-9:.12g} {VDDD} {fall + 0.25e-9:.12g} 0)")
 
 
-def conversion(start, frac, trip=None, level=1.0, rising=True):
+def conversion(start, frac, trip=None, level=1.0, rising=True, spike=0.0):
     """REF_EN and VOUT of one conversion.
 
     VOUT drifts through `level` 2 ns before RST_INT opens, integrates down,
     and from the CLK edge `start` rises at SLOPE a period through `level`
     `frac` periods later. REF_EN drops `trip` edges after `start` (by
-    default the second edge after the crossing) and VOUT jumps there."""
+    default the second edge after the crossing) and VOUT jumps there. A
+    spike lifts VOUT by that much for 0.4 ns as REF_EN rises."""
     if trip is None:
         trip = int(frac) + 2
     t0 = edge(start)
@@ -53,9 +54,12 @@ def conversion(start, frac, trip=None, level=1.0, rising=True):
     sign = 1 if rising else -1
     bottom = level - sign * frac * SLOPE
     v_drop = level + sign * SLOPE * ((t_drop - t0) / PERIOD - frac)
+    t_spike = t0 + TCQ + 0.6e-9
+    ramp = [(time, bottom + sign * SLOPE * (time - t0) / PERIOD) for time in (t_spike - 0.2e-9, t_spike + 0.2e-9)]
     points = [
         (0, level - 0.01), (RST_FALL - 12e-9, level - 0.01), (RST_FALL + 8e-9, level + 0.01),
-        (t0, bottom), (t_drop, v_drop), (t_drop + 1e-9, v_drop + JUMP),
+        (t0, bottom), ramp[0], (t_spike, ramp[0][1] + spike), ramp[1],
+        (t_drop, v_drop), (t_drop + 1e-9, v_drop + JUMP),
     ]
     vout = "PWL(" + " ".join(f"{t:.12g} {v:.9g}" for t, v in points) + ")"
     return t0 + TCQ, t_drop, vout
@@ -70,23 +74,32 @@ def bits(prefix, code):
 # ----------------------------------------------------------------------------
 
 def conv_circuit(fracs, codes, currents=(80e-6, 79e-6, 81e-6), trips=(None,) * 3,
-                 level=1.0, rising=True, omit=None):
-    """Three conversions; omit names one input of one channel to leave out."""
+                 level=1.0, rising=True, omit=None, inputs=(0.25e-6, 1e-6, 1.75e-6), spike=0.0):
+    """Three conversions; omit names one input of one channel to leave out.
+
+    Each cell current is `inputs` through the integration and three times
+    that outside it."""
     lines = [f"VSTART start 0 {VDDD}", clock()]
-    for k, (frac, code, current, trip) in enumerate(zip(fracs, codes, currents, trips), start=1):
-        rise, drop, vout = conversion(CONV_EDGE, frac, trip, level, rising)
-        inputs = {
+    for k, (frac, code, current, trip, cell) in enumerate(zip(fracs, codes, currents, trips, inputs), start=1):
+        rise, drop, vout = conversion(CONV_EDGE, frac, trip, level, rising, spike)
+        sources = {
             "reset": step(f"RST{k}", f"rst{k}", RST_FALL, rising=False),
             "ref": pulse(f"REF{k}", f"ref{k}", rise, drop),
             "done": step(f"DONE{k}", f"done{k}", CONV_DONE, rising=True),
         }
-        lines += [text for name, text in inputs.items() if omit != (k, name)]
+        lines += [text for name, text in sources.items() if omit != (k, name)]
+        we = [] if omit == (k, "we") else [
+            f"IWE 0 cell PWL(0 {3 * cell} {RST_FALL - 2e-9:.12g} {3 * cell} {RST_FALL - 1e-9:.12g} {cell} "
+            f"{rise + 1e-9:.12g} {cell} {rise + 2e-9:.12g} {3 * cell})",
+            "VAWE cell 0 0",
+        ]
         lines += [
             f".subckt dut{k}",
             f"VOUT vout 0 {vout}",
             f".ends dut{k}",
             f".subckt channel{k}",
             f"XDUT dut{k}",
+            *we,
             f".ends channel{k}",
             f"X{k} channel{k}",
             bits(f"d{k}_", code),
@@ -124,6 +137,29 @@ def test_conv_gain_error_sign(ngspice, deck):
     assert result["gain_error_pct"] < 0
 
 
+def test_conv_offset_known_answer(ngspice, deck):
+    result = run_conv(ngspice, deck, conv_circuit([31.9, 128.2, 224.1], [32, 128, 224]))
+    assert not result.errors
+    assert result["offset_counts"] == pytest.approx(31.9 - 0.25 * (224.1 - 31.9) / 1.5, abs=2e-3)
+
+
+@pytest.mark.parametrize("intercept", [0.5, -0.7])
+def test_conv_offset_takes_the_measured_currents(ngspice, deck, intercept):
+    # Currents off the nominal 0.25 and 1.75 uA, on a line of 130 counts a
+    # microampere: an intercept from the nominal currents would be 3 off.
+    inputs = (0.3e-6, 1e-6, 1.6e-6)
+    fracs = [intercept + 130 * current / 1e-6 for current in inputs]
+    result = run_conv(ngspice, deck, conv_circuit(fracs, [39, 130, 208], inputs=inputs))
+    assert not result.errors
+    assert result["offset_counts"] == pytest.approx(intercept, abs=2e-3)
+
+
+def test_conv_offset_without_cell_current_fails(ngspice, deck):
+    result = run_conv(ngspice, deck, conv_circuit([31.9, 128.2, 224.1], [32, 128, 224], omit=(3, "we")))
+    assert result.errors
+    assert not result.number("offset_counts")
+
+
 def test_conv_counts_from_the_reset_level(ngspice, deck):
     # VOUT sits 1 mV above VCM through reset, as with an OTA offset: the
     # count runs to VOUT's return to that level.
@@ -143,6 +179,16 @@ def test_conv_early_trip_is_extrapolated(ngspice, deck):
     assert result["frac_100"] == pytest.approx(128.6, abs=2e-3)
     assert result["frac_025"] == pytest.approx(31.9, abs=2e-3)
     assert result["extrapolated_counts"] == 1
+
+
+def test_conv_ignores_the_spike_of_ref_en(ngspice, deck):
+    # At 1.2 counts VOUT sits 2.1 mV below its level as REF_EN rises, and
+    # REF_EN's switch charge lifts it 5 mV for a moment.
+    result = run_conv(ngspice, deck, conv_circuit([1.2, 128.2, 224.1], [1, 128, 224], spike=5e-3))
+    assert not result.errors
+    assert result["frac_025"] == pytest.approx(1.2, abs=2e-3)
+    assert result["frac_100"] == pytest.approx(128.2, abs=2e-3)
+    assert result["extrapolated_counts"] == 0
 
 
 def test_conv_late_trip_keeps_the_crossing(ngspice, deck):
@@ -243,7 +289,7 @@ def mode_circuit(frac, count, ratio, trip=None, level=1.0, i_iref=1e-6, i_itest=
 
 
 def run_mode(ngspice, deck, circuit):
-    return ngspice.run(circuit, deck("testmode.sp").control())
+    return ngspice.run(circuit, deck("testmode.inc").control())
 
 
 def test_testmode_known_answer(ngspice, deck):

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+# ============================================================================
+# transfer.py   transfer table from conv runs at set currents
+# ============================================================================
+
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+COUNTS_PER_UA = 128
+CHANNELS = {"025": 1, "100": 2, "175": 3}
+FIGURE = re.compile(r"conv\.(code|frac)_(025|100|175)")
+
+
+def row_figures(config):
+    """Row name to figure over a configuration and the files it includes."""
+    figures, todo = {}, [Path(config)]
+    while todo:
+        data = tomllib.loads(todo.pop().read_text())
+        if "include" in data:
+            todo.append(Path(data["include"]))
+        figures.update({row["name"]: row["figure"] for row in data.get("spec", [])})
+    return figures
+
+
+def points(folders, figures):
+    """(corner, current in A) to its code and fractional count."""
+    found = {}
+    for folder in folders:
+        path = Path(folder) / "spec" / "values.csv"
+        if not path.exists():
+            raise ValueError(f"{path} is missing")
+        matched = 0
+        with open(path, newline="") as stream:
+            for line in csv.DictReader(stream):
+                match = FIGURE.fullmatch(figures.get(line["row"], ""))
+                if not match:
+                    continue
+                kind, channel = match[1], CHANNELS[match[2]]
+                corner, *conditions = line["where"].split()
+                settings = dict(condition.split("=", 1) for condition in conditions)
+                if f"icell{channel}" not in settings:
+                    raise ValueError(f"{path}: {line['where']} does not set icell{channel}")
+                key = (corner, float(settings[f"icell{channel}"]))
+                value = float(line["value"])
+                entry = found.setdefault(key, {})
+                if kind in entry and entry[kind] != value:
+                    raise ValueError(f"{path}: two values of {kind} at {corner}, {key[1]:g} A")
+                entry[kind] = value
+                matched += 1
+        if not matched:
+            raise ValueError(f"{path} holds no conv code or fractional count")
+    for (corner, current), entry in found.items():
+        if {"code", "frac"} - entry.keys():
+            raise ValueError(f"no code or no fractional count at {corner}, {current:g} A: "
+                             "the configuration needs rows on the conv figures")
+    currents = {corner: {current for place, current in found if place == corner} for corner, _ in found}
+    every = set().union(*currents.values())
+    for corner, some in currents.items():
+        if some != every:
+            missing = ", ".join(f"{current:g}" for current in sorted(every - some))
+            raise ValueError(f"{corner} has no run at {missing} A")
+    return found
+
+
+def table(found):
+    columns = ["Corner", "Current (uA)", "Ideal", "Code", "Count", "Code error", "Count error"]
+    rows = []
+    for (corner, current), entry in sorted(found.items(), key=lambda item: (item[0][0], item[0][1])):
+        ideal = COUNTS_PER_UA * current / 1e-6
+        rows.append([corner, f"{current * 1e6:.4f}", f"{ideal:.2f}", f"{entry['code']:.0f}",
+                     f"{entry['frac']:.3f}", f"{entry['code'] - ideal:+.2f}", f"{entry['frac'] - ideal:+.3f}"])
+    widths = [max(len(text) for text in column) for column in zip(columns, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(columns, widths)), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+    return "\n".join([*lines, rule])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="transfer table from conv runs")
+    parser.add_argument("runs", nargs="+", help="folders given to signoff sim --out")
+    parser.add_argument("--config", default="signoff/dualslope.toml")
+    args = parser.parse_args(argv)
+    try:
+        print(table(points(args.runs, row_figures(args.config))))
+    except (ValueError, KeyError, OSError) as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
