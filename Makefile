@@ -6,6 +6,8 @@ PYTHON  ?= python3
 CONFIG  := signoff/dualslope.toml
 BUILD   := build
 VVP     := $(BUILD)/dualslope_seq.vvp $(BUILD)/seq_x3.vvp
+# cores for the long runs outside CI
+RUN_JOBS ?= 2
 
 .PHONY: all deps build rtl waffle gmid conv testmode offset-mc crossings test pytest signoff clean
 
@@ -80,16 +82,17 @@ testmode: build
 # 30 fixed-seed samples of the offset left at charge balance, about an hour
 # of CPU, so it stays out of CI
 offset-mc: build
-	signoff sim $(CONFIG) offset_mc --corner tt --samples 30 --out $(BUILD)/offset_mc
+	signoff sim $(CONFIG) offset_mc --corner tt --samples 30 -j $(RUN_JOBS) --out $(BUILD)/offset_mc
 
-# Each block's shortest bench and one conversion set at the crossings of the
-# specification's ranges beyond the locked corners, run once and recorded
-# in doc/crossings.rst
+# Each block's short benches, one conversion set and a zero conversion at
+# the crossings of the specification's ranges beyond the locked corners,
+# run once and recorded in doc/crossings.rst
 CROSSINGS       := slow_hot_1v62,fast_cold_1v62,slow_cold_rc_low,fast_hot_rc_high
-CROSSING_BENCHES := bias_op mirror_op ota_ac rgc_op rgc_ac startup switches_tran comparator_tran conv
+CROSSING_BENCHES := bias_op mirror_op ota_ac integrator_step rgc_op rgc_ac startup switches_tran \
+                    switches_leak comparator_tran comparator_hold conv zero
 
 crossings: build
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --out $(BUILD)/crossings
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(RUN_JOBS) --out $(BUILD)/crossings
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -152,7 +155,6 @@ signoff-layout: layout
 
 RUN_CONFIG  := benches/runs.toml
 RUN_CORNERS := tt,slow_cold,fast_hot,fast_hot_1v62
-RUN_JOBS    ?= 2
 RUN         := signoff sim $(RUN_CONFIG) -j $(RUN_JOBS) --corner $(RUN_CORNERS)
 
 # three currents a conv run, a dozen in all from 0 to the last code
