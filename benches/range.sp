@@ -13,8 +13,14 @@ range conversions at the ends of the range
 .include $ROOT/spice/dualslope.spice
 .include $ROOT/benches/conv_x3.inc
 
-* KLU factors the larger matrix of the kit cells faster than the default
-.option klu
+* KLU factors the larger matrix of the kit cells faster than the default.
+* At the default reltol the comparator's floating held nodes gain a charge
+* error in every latch decision (design review, F14), which at fast_hot
+* delays the trip of the 255 LSB conversion past the 256th count, so it
+* reads OVR from a fractional count of 254.45. At reltol 1e-4 it reads 255
+* without OVR from the same count. This deck runs outside CI, so it takes
+* the tighter tolerance at about twice the CPU time.
+.option klu reltol=1e-4
 
 .control
 set num_threads=1
