@@ -88,7 +88,7 @@ offset-mc: build
 # the crossings of the specification's ranges beyond the locked corners,
 # run once and recorded in doc/crossings.rst
 CROSSINGS       := slow_hot_1v62,fast_cold_1v62,slow_cold_rc_low,fast_hot_rc_high
-CROSSING_BENCHES := bias_op mirror_op ota_ac integrator_step rgc_op rgc_ac startup switches_tran \
+CROSSING_BENCHES := bias_op mirror_op ota_ac integrator_step rgc_op rgc_ac rgc_noise startup switches_tran \
                     switches_leak comparator_tran comparator_hold conv zero
 
 crossings: build

@@ -4,7 +4,7 @@
 * VBN is the gate of an nfet_01v8 at L = 2 carrying 10 uA over W = 6, so every
 * block mirrors 1.67 uA for each um of nfet_01v8 width at L = 2.
 * VCASN is one replica of the waffle cascode, at the cascode's current
-* density, stacked on 0.2 V of res_high_po.
+* density, stacked on about 0.17 V of res_high_po.
 
 .subckt bias IBIAS VBN VCASN VDDA VSS
 
@@ -30,6 +30,10 @@ XMP2 VCASN PD VDDA VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1
 * 5 uA over W = 20 L = 1: the density of the waffle cascodes (1 uA over W = 4)
 XMNC VCASN VCASN VR VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1
 + ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 40 kOhm (about 125 squares of 320 Ohm) at 5 uA sets the mirror drains near 0.2 V
-XRS VR VSS VSS sky130_fd_pr__res_high_po W=0.35 L=42
+* 33 kOhm (103 squares of about 320 Ohm) at 5 uA sets the mirror drains near
+* 0.16 V at tt. At ff, 125 C with high R the waffle's VGS falls to 0.31 V
+* while this drop rises: L = 42 left the input cascode 64 mV of VDS there and
+* a ratio error of 0.20 %; L = 36 keeps 93 mV, and the worst ratio error over
+* the corners and crossings is 0.13 % (mirror_op, doc/crossings.rst)
+XRS VR VSS VSS sky130_fd_pr__res_high_po W=0.35 L=36
 .ends bias
