@@ -15,6 +15,20 @@ CHANNELS = {"025": 1, "100": 2, "175": 3}
 FIGURE = re.compile(r"conv\.(code|frac)_(025|100|175)")
 
 
+SUFFIX = re.compile(r"([-+0-9.eE]+)(meg|[fpnumkgt])?", re.IGNORECASE)
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+         "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    """A value as --at gives it, such as 0.7u, 1e-06 or 0."""
+    match = SUFFIX.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    scale = SCALE[match[2].lower()] if match[2] else 1.0
+    return float(match[1]) * scale
+
+
 def row_figures(config):
     """Row name to figure over a configuration and the files it includes."""
     figures, todo = {}, [Path(config)]
@@ -44,7 +58,7 @@ def points(folders, figures):
                 settings = dict(condition.split("=", 1) for condition in conditions)
                 if f"icell{channel}" not in settings:
                     raise ValueError(f"{path}: {line['where']} does not set icell{channel}")
-                key = (corner, float(settings[f"icell{channel}"]))
+                key = (corner, spice_number(settings[f"icell{channel}"]))
                 value = float(line["value"])
                 entry = found.setdefault(key, {})
                 if kind in entry and entry[kind] != value:

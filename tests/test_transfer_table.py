@@ -177,3 +177,20 @@ def test_corner_without_a_set_fails(project):
     result = run(project, "a", "b")
     assert result.returncode != 0
     assert "fast_hot has no run" in result.stderr
+
+
+def test_spice_suffixes_read_as_currents(project):
+    # --at writes the currents as given, with SPICE suffixes
+    write_run(project / "a", values("tt", ["0", "0.7u", "1500n"], [0, 90, 192], [0.19, 89.47, 191.72]))
+    result = run(project, "a")
+    assert result.returncode == 0, result.stderr
+    rows = parse(result.stdout)
+    assert sorted(current for _, current in rows) == [0.0, 0.7, 1.5]
+    assert rows[("tt", 0.7)][:3] == [89.6, 90, 89.47]
+
+
+def test_unknown_suffix_fails(project):
+    write_run(project / "a", values("tt", ["0", "0.7q", "1.5u"], [0, 90, 192], [0.19, 89.47, 191.72]))
+    result = run(project, "a")
+    assert result.returncode != 0
+    assert "0.7q" in result.stderr
