@@ -9,8 +9,10 @@ The comparator is an auto-zeroed two-stage preamplifier followed by a clocked
 latch and a set-reset output latch. Both preamplifier stages are
 nfet_01v8_lvt pairs with tails mirrored from VBN and pfet_01v8_lvt loads.
 Each load is a diode with a cross-coupled device of 0.6 of its width beside
-it, which lowers the differential load conductance and gives a gain near 7
-a stage. The ratio stays below 1 at every corner, so neither stage latches.
+it, which lowers the differential load conductance to 0.6 of the diode's
+and so raises each stage's gain by 1 / 0.6. The ratio stays well below 1
+at every corner, so neither stage latches, and a stage that saturates
+recovers within a period (failure 10).
 
 The first stage compares INP (VOUT) with INN (VCM). Its outputs DN and DP
 drive the second-stage gates GN and GP through two 32 fF MIM capacitors
@@ -176,55 +178,64 @@ lsb_mv      LSB at VOUT, 2 uA over one period on the measured C_INT
 3 Results
 =========
 
-The results below are from the schematic, comparator_tran, at each corner.
-The offset is the nominal residue after the auto-zero, without mismatch.
+The results below are from the schematic, comparator_tran and
+comparator_hold, in the sign-off run named in the README (``signoff run
+signoff/dualslope.toml``). The offset is the nominal residue after the
+auto-zero, without mismatch.
 
-=============  ========  =========  ========  ============
-Figure         tt        slow_cold  fast_hot  Target
-=============  ========  =========  ========  ============
-delay_ns       0.71      1.46       0.56      10 or less
-resolves       1         1          1         1
-sign_ok        1         1          1         1
-offset_mv      -0.0003   -0.0002    -0.0002   under 0.54
-hysteresis_mv  0.045     0.048      0.045     one ramp step
-kick_mv        0.11      0.33       0.16      --
-idd_ua         22.9      21.9       26.6      30
-=============  ========  =========  ========  ============
+=================  ========  =========  ========  =============  ============
+Figure             tt        slow_cold  fast_hot  fast_hot_1v62  Target
+=================  ========  =========  ========  =============  ============
+delay_ns           1.27      2.26       1.09      1.03           10 or less
+resolves           1         1          1         1              1
+sign_ok            1         1          1         1              1
+offset_mv          -0.0002   -0.0003    -0.025    -0.0004        under 0.54
+hysteresis_mv      0.048     0.054      0.097     0.047          one ramp step
+kick_mv            5.38      5.36       5.38      5.40           --
+idd_ua             23.1      21.9       28.1      24.8           30
+hold_drift_lsb     -0.045    -0.058     -0.051    -0.051         within 0.1
+preamp_gain        13.4      11.7       10.4      10.4           --
+=================  ========  =========  ========  =============  ============
 
-One corner takes about 25 s of CPU.
+kick_mv is the largest excursion of INN behind its 1 kOhm source, and
+holds the 2.5 mV DC drop of the VAZ divider's current across that
+resistor. preamp_gain is the gain from INP to the latch inputs, read by
+comparator_hold, with its sign. The cross-coupling of 0.4 (failure 10)
+leaves 10 to 13 where the first auto-zeroed design had about 34, so the
+latch offset refers to a larger input offset than before (offset_mc
+below). One corner of comparator_tran takes about 25 s of CPU, one of
+comparator_hold a few minutes (Bench CPU Times).
 
-The results below are from the schematic, offset_mc, at tt over 30 seeds,
-before and after the auto-zero. The nominal row is a single run without
-mismatch.
+The results below are from the schematic, offset_mc, at tt over 30 seeds.
+"Before" is the comparator without auto-zero, "first" the first
+auto-zeroed design (both from earlier runs of make offset-mc), and
+"present" this design (make offset-mc at commit f16016f, 65 CPU-minutes).
 
-==========================  ===============  ===============  =============
-Figure                      Before           After            Target
-==========================  ===============  ===============  =============
-offset_lsb, sigma           4.26             0.28             under 0.15
-offset_lsb, mean            -0.08            -0.02            --
-offset_lsb, range           -8.83 to 5.81    -0.50 to 0.51    well under 1
-offset_lsb, nominal         --               0.006            under 0.3
-reset level, sigma (mV)     2.40             2.40             --
-==========================  ===============  ===============  =============
+==========================  ===============  ===============  ===============  =============
+Figure                      Before           First            Present          Target
+==========================  ===============  ===============  ===============  =============
+offset_lsb, sigma           4.26             0.28             0.57             under 0.15
+offset_lsb, mean            -0.08            -0.02            -0.03            --
+offset_lsb, range           -8.83 to 5.81    -0.50 to 0.51    -0.99 to 1.33    well under 1
+reset level, sigma (mV)     2.40             2.40             3.62             --
+==========================  ===============  ===============  ===============  =============
 
 Before the auto-zero the OTA offset alone (the spread of the reset level) is
-1.3 LSB sigma, and the preamplifier and latch add about 4 LSB. Without
-mismatch, offset_mc after the auto-zero gives 0.004 LSB at slow_cold and
-0.013 LSB at fast_hot. A sample takes 75 to 120 s of CPU.
-
-The sigma after the auto-zero misses its 0.15 LSB target. In a
-comparator-only run on one seed, the latch tripped with 24.5 mV between LP
-and LN, which the preamplifier gain of about 34 refers to 0.73 mV at the
-input. The latch offset, which the
-auto-zero cannot reach, is therefore the dominant term. A higher second-stage
-gain or a larger latch pair lost the 0.2 mV decisions after large inputs,
-so a further gain stage with its own storage, or a trim of the latch, is
-needed to meet the target.
-
-The conv bench at tt with this comparator gives codes 32, 128 and 224,
-fractional counts 31.997, 127.86 and 223.73, a gain error of -0.14 % and
-85.1 uA from VDDA, against 32, 128 and 224 and 78.9 uA with the comparator
-before the auto-zero.
+1.3 LSB sigma, and the preamplifier and latch add about 4 LSB. The present
+sigma is twice the first design's. The preamplifier's gain is now 10 to 13
+(comparator_hold) against about 34 then, since the cross-coupling of 0.4,
+so the latch offset refers to an input about three times larger; no run
+has yet split the sigma into its terms. The folded-cascode OTA spreads the
+reset level by 3.62 mV, which the auto-zero stores. The sigma after the auto-zero
+misses its 0.15 LSB target, which is the project's own budget (design
+review, C2), not a locked limit. In a comparator-only run
+on one seed of the first design, the latch tripped with 24.5 mV between LP
+and LN, which that design's preamplifier gain of about 34 referred to
+0.73 mV at the input. The latch offset, which the auto-zero cannot reach,
+is therefore the dominant term. A higher second-stage gain or a larger
+latch pair lost the 0.2 mV decisions after large inputs, so a further
+gain stage with its own storage, or a trim of the latch, is needed to meet
+the target.
 
 4 Failures met
 ==============
@@ -269,3 +280,27 @@ Each failure seen during design is listed below with its cause and fix.
 8. A second stage cross-coupled at 0.73 for more gain, or a latch pair of
    W = 2 um behind 100 fF on C2, lost the 0.2 mV decisions after large inputs
    at tt. Latch cross-coupled pairs at L = 0.5 um did not reduce the spread.
+9. At ff, 1.62 V, 125 C the pfet_01v8_lvt halves of the auto-zero
+   transmission gates (W = 0.5, L = 0.35, gates at VDDA when open)
+   conducted while the saturated preamplifier pulled the held nodes to
+   within 0.12 to 0.37 V of VDDA. After a full-scale conversion the trip
+   point had moved by -4.1 LSB there and by -1.4 LSB at ss, 1.62 V, 125 C.
+   comparator_tran holds each large input for one period only and could
+   not show it; comparator_hold now holds full scale for 1024 periods (row
+   f1_hold_drift). The held nodes are now auto-zeroed to VAZ = 0.8 INN
+   through nfet switches alone, which stay off for any held node above
+   0.3 V, with VAZ from a res_high_po divider.
+10. At ss, 1.62 V, 125 C the second stage, cross-coupled at 0.6 of its
+    diode, sat at the rail after the 1.15 V input until 4 ns before the
+    decision edge, and three 0.2 mV decisions came out wrong. Both stages
+    are now cross-coupled at 0.4, which recovers within the period at
+    every corner and crossing, with the lower gain that section 3 gives.
+11. The held nodes float for the whole conversion. While the latch
+    regenerated in every period, its kicks and ngspice's default
+    tolerances left a charge error on them that moved the trip point by a
+    fraction of an LSB (conversion notes, 2.8). The latch is now held in
+    reset while DEN (REF_EN) is low, so it decides only in DEINT, when the
+    sequencer reads CMP.
+12. The enable port was first named EN, the name of the second stage's
+    output node inside the subcircuit, so the port and that node became
+    one net and REF_EN drove the second stage's output. The port is DEN.

@@ -86,10 +86,12 @@ return to its level 2 ns before RST_INT opens. That edge is found on CLK
 itself, as the first rising crossing of half supply less than a period
 before REF_EN rises, so REF_EN's own delay behind it (the flop's
 clock-to-output) counts as part of the integrator's delay, as it does in
-the converter. The crossing is only taken before the CLK edge that drops
-REF_EN. If VOUT is still below its level there, the comparator stopped
-DEINT early and REF_EN's switch charge would pass for the crossing, so the
-crossing is extrapolated from VOUT's slope over the last four periods of
+the converter. The crossing is the last rising one before the CLK edge
+that drops REF_EN, because REF_EN's rise lifts VOUT by about 5 mV for a
+nanosecond, which makes a crossing of its own below a few counts. If VOUT
+is still below its level there, the comparator stopped DEINT early and
+REF_EN's switch charge would pass for the crossing, so the crossing is
+extrapolated from VOUT's slope over the last four periods of
 DEINT, both ends read 2 ns before a rising edge so that the comparator's
 kickback cancels. Both benches print extrapolated_counts, the number of
 counts found that way, which is 0 in a normal run.
@@ -97,6 +99,41 @@ counts found that way, which is 0 in a normal run.
 Against the earlier fixed interface, the kit flops move the fractional
 counts at tt by +0.02 to +0.04 count and the gain error by under
 0.002 % FS (conv at tt, schematic, both decks on the same netlists).
+
+1.3 Further Conversion Decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The decks below share the conv bench's netlist (benches/conv_x3.inc for
+three converters, benches/channel.inc for one converter with its cell and
+bench sources) and its measurement of codes and fractional counts.
+
+=========== ==================================================================
+Deck        What it runs
+=========== ==================================================================
+zero        one conversion at 0 uA; code and OVR (rows f5_zero_code and
+            f5_zero_overrange, every corner, in CI)
+testmode_mm the testmode deck with the kit's mismatch switch on: the ratio
+            read in test mode against the DC ratio of the same sample
+            (row testmode_ratio_mismatch, 4 fixed seeds at tt, in CI)
+range       conversions at the centres of codes 1 and 255 (7.8125 nA and
+            1.99219 uA) and at 2.05 uA, above full scale (make range)
+orders      two conversions in a row at 0.25, 1 and 1.95 uA, each second
+            conversion after the first one's residue (make orders)
+overrange   a test-mode conversion with 8 uA on ITEST, which never trips,
+            then a normal one at 1 uA through the long reset (make
+            overrange)
+=========== ==================================================================
+
+No deck steps the cell current inside a run (design review, R5). The
+overrange deck therefore puts its 8 uA on ITEST, from a source like
+IREF's, and leaves the cell at a constant 1 uA. The 8 uA conversion leaves
+the integrator at its rail as an 8 uA cell current would.
+
+make transfer runs conv at four sets of three currents, twelve in all from
+0 to 1.995 uA, at each locked corner, and benches/transfer.py writes the
+table of codes and fractional counts against the ideal 128 counts a uA
+from the runs' spec/values.csv. benches/runs.toml adds the stretch rows
+on conv's first and third fractional counts that the table reads.
 
 2 Failures Met
 --------------
@@ -159,3 +196,20 @@ counts at tt by +0.02 to +0.04 count and the gain error by under
    which moved a slope read at two such times by 3.6 uV. The measures of
    the conversion benches now take vector names for their times and levels.
 
+2.8 The simulator lost charge on the held nodes
+   The comparator's held nodes float for hundreds of periods while the
+   latch kicked them in every period. At ngspice's default tolerances their
+   charge was not conserved, and conv at fast_hot read codes 33, 130 and
+   226 from fractional counts of 31.9, 127.7 and 223.5. The same deck at
+   reltol 1e-4 read 32, 128 and 224, and the stored level of a comparator
+   alone moved with the time step, so the error was the integration's and
+   not the circuit's. The latch now regenerates only while DEN (REF_EN) is
+   high, so it does not kick the held nodes outside DEINT. At the default
+   tolerances conv then read 32, 128 and 225 at fast_hot and 32, 128 and
+   224 at slow_cold, in 10.7 CPU-minutes a corner against 19 before; at
+   reltol 1e-4 it read 32, 128 and 224 at fast_hot and tt, in 26.6
+   CPU-minutes. conv stays at the default tolerances, within the CI time,
+   and the code at 1.75 uA may read one high at fast_hot from this residue
+   (the limit there is 221 to 227). comparator_hold, which measures the
+   drift alone, runs at gear, reltol 1e-5 and chgtol 1e-17, where its
+   figure has converged to 0.01 LSB.

@@ -143,16 +143,18 @@ answer: it must peak at 150 or 330 degrees with a negative error of
 
 The results below are from the schematic at tt, with the threshold shifts
 of the model, from `signoff sim signoff/dualslope.toml gradient --corner tt`
-and the same run with GRADIENT_MV_PER_UM = 0.1. A run takes about 4 s.
+at commit f16016f (the 1 mV/um column), and the same run with
+GRADIENT_MV_PER_UM = 0.1 before the bias drop was cut to 33 kOhm, which
+moved the 1 mV/um figures by under 0.001. A run takes about 4 s.
 
 ======================  ==========  ==========
 Figure                  1 mV/um     0.1 mV/um
 ======================  ==========  ==========
-waffle_worst_pct        -0.535      -4.3e-5
+waffle_worst_pct        -0.534      -4.3e-5
 waffle_worst_angle_deg  135         315
 cc_worst_pct            2.32        0.0169
 cc_worst_angle_deg      45          45
-waffle_to_cc_ratio      0.231       0.0025
+waffle_to_cc_ratio      0.230       0.0025
 ======================  ==========  ==========
 
 The row waffle_gradient (at most 0.5) is met. At 0.1 mV/um the error of

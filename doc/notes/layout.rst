@@ -150,24 +150,26 @@ Island check                     36 islands, 144 side gates, 12 on D1,
 Planted fault                    caught by the island check
 ===============================  ===========================================
 
-The ratio row is listed below, with the schematic's figure from
-`signoff sim signoff/dualslope.toml mirror_op` beside it. Its limit of
+The ratio row is listed below, from `signoff run signoff/waffle_core.toml`
+at commit f16016f (the bias drop of 33 kOhm), with the schematic's figure
+from `signoff sim signoff/dualslope.toml mirror_op --schematic` beside it. Its limit of
 0.3 % either way is that of the converter's own row mirror_systematic.
 
 ===========================================  ======  =========  ========
 Figure                                       tt      slow_cold  fast_hot
 ===========================================  ======  =========  ========
-Ratio error (%), extracted, waffle_op        0.0690  0.0630     0.1164
-Ratio error (%), schematic, mirror_op        0.0690  0.0630     0.1153
+Ratio error (%), extracted, waffle_op        0.0797  0.0714     0.1277
+Ratio error (%), schematic, mirror_op        0.0797  0.0714     0.1259
 ===========================================  ======  =========  ========
 
-The mismatch spread of the ratio on the extracted core is 0.339 % over 30
-fixed seeds at tt (signoff sim of mirror_dc with the converter's
-configuration, its waffle_core cell given this layout). The schematic gave
-0.356 % in the same way. The nominal ratio at tt is the same on both, so
+The mismatch spread of the ratio on the extracted core is 0.339 % over
+30 fixed seeds at tt (row mirror_ratio_sigma of the converter's
+configuration, whose waffle_core cell is this layout). The schematic gave
+0.357 % in the same way (`signoff sim signoff/dualslope.toml mirror_dc
+--samples 30 --schematic`). The nominal ratio at tt is the same on both, so
 the difference lies in the mismatch that each seed draws for the devices of
-the two netlists. The converter's own configuration does not yet simulate
-the drawn core.
+the two netlists. Every bench of the converter that holds the mirror
+simulates the drawn core.
 
 4 Failures Met
 --------------

@@ -103,7 +103,7 @@ resistance and the lost current are those of the open dump switch in the
 switches block, whose leakage to VCM changes with the ICELL voltage; SUM
 moves by well under 1 mV in the converter, so this costs under 4 pA. The
 lost current of 194 pA at fast_hot_1v62 is 0.01 % of full scale. Crossing
-runs are recorded in doc/crossings.rst.
+runs are recorded in Crossings Beyond the Locked Corners.
 
 5 Loop Gain
 -----------

@@ -106,33 +106,55 @@ iref2_v          IREF2 while REF_EN is high
 The deck uses Gear integration, because trapezoidal ringing put about 25 uA
 of alternating current on the SUM ammeter.
 
+2.1 switches_leak
+-----------------
+
+The switches_leak testbench holds the block, the integrator and the bias
+cell. RST_INT opens, 2 uA of ICELL is integrated for 256 periods, which
+leaves VOUT at the bottom of its full-scale swing, and then every current
+is dumped. The current into SUM is read while the open reset switch holds
+the whole swing across it, the state in which the switch's channel and
+junctions leak most. switches_tran reads its leakage with VOUT near VCM
+and cannot see this. The figures are swing_v (VCM less VOUT while the
+leakage is read) and leak_fs_na (magnitude of the mean current into SUM),
+held by the row r7_sum_leak_fs.
+
 3 Results
 =========
 
-The results below are from the schematic, switches_tran, at each corner.
+The results below are from the schematic, switches_tran and switches_leak,
+in the sign-off run named in the README (``signoff run
+signoff/dualslope.toml``).
 
-===============  ======  =========  ========  ============
-Figure           tt      slow_cold  fast_hot  Target
-===============  ======  =========  ========  ============
-rst_tau_ns       9.9     13.5       8.4       25 or less
-charge_fc        0.026   0.013      0.16      under 5
-icell_drop_mv    4.8     5.8        4.6       20 or less
-leak_na          0.001   0.001      0.027     under 0.1
-steer_icell_ua   2.00    2.00       2.00      2
-steer_itest_ua   1.00    1.00       1.00      1
-steer_iref2_ua   -2.00   -2.00      -2.00     -2
-overlap_ns       0.10    0.16       0.09      above 0
-iref2_v          0.99    0.87       1.00      --
-===============  ======  =========  ========  ============
+===============  ======  =========  ========  =============  ============
+Figure           tt      slow_cold  fast_hot  fast_hot_1v62  Target
+===============  ======  =========  ========  =============  ============
+rst_tau_ns       9.7     13.2       8.1       8.2            25 or less
+charge_fc        0.041   0.010      0.17      0.23           under 5
+icell_drop_mv    4.9     5.8        4.6       4.6            20 or less
+leak_na          0.001   0.001      0.024     0.023          under 0.1
+steer_icell_ua   2.00    2.00       2.00      2.00           2
+steer_itest_ua   1.00    1.00       1.00      1.00           1
+steer_iref2_ua   -2.00   -2.00      -2.00     -2.00          -2
+overlap_ns       0.10    0.16       0.09      0.12           above 0
+iref2_v          0.99    0.87       1.00      0.97           --
+swing_v          0.46    0.41       0.52      0.52           --
+leak_fs_na       0.001   0.001      0.024     0.076          under 0.1
+===============  ======  =========  ========  =============  ============
 
 The leakage at tt and slow_cold is the simulator's minimum conductance
-across the junctions. A run at fast_hot with the supply at 1.62 V gave
-8.4 ns, 0.21 fC, 4.6 mV and 0.026 nA. One corner takes about 4 s of CPU.
+across the junctions. At fast_hot_1v62 the open reset switch's gate sits
+only 0.62 V above its source and well at VCM, and with the full swing
+across it the block leaks 0.05 nA more than at fast_hot with 1.98 V,
+which is the channel's subthreshold current. One corner of switches_tran takes
+about 4 s of CPU.
 
 The cancellation rests on the model's even split of the channel charge
-between SUM and VOUT, so the extracted netlist may read higher. The charge figure covers the RST_INT open only. The steering switches close
-and open once each per conversion, and their gate charge returns on the
-second edge. That residue is not yet measured on its own.
+between SUM and VOUT, so an extracted netlist may read higher. The charge
+figure covers the RST_INT open only. The steering switches close and open
+once each per conversion, and their gate charge returns on the second
+edge. That residue is not measured on its own; the conv bench's codes
+hold it.
 
 4 Failures met
 ==============
