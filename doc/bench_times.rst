@@ -43,9 +43,9 @@ comparator_hold 38, testmode_mm 24 and zero 16.
 CI aims at 30 minutes. conv, the longest run, sets the critical path of
 the spec check at about 15 minutes, and 178 minutes of runs on 8 cores
 take at least 22. The spec check of the sign-off run above took
-49 min 29 s on 4 cores beside the other runs; the last clean-clone run of
-.ci/run, on 8 cores with nothing beside it, is given in the README. The
-runs outside CI are make targets (README, section 3): offset_mc's 30
+49 min 29 s on 4 cores beside the other runs. A clean-clone run of
+.ci/run spends its time in the same runs, on every core of the machine,
+after about a minute of build and unit tests. The runs outside CI are make targets (README, section 3): offset_mc's 30
 samples, range, orders, overrange, the conversion set at 100 uF, the
 transfer run and the crossings. Their times are in Transistor Runs
 Outside CI and in Crossings Beyond the Locked Corners.
