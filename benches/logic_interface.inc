@@ -3,20 +3,20 @@
 * ============================================================================
 * Included by the conversion decks. The sequencer's outputs are registered by
 * the kit's own flops on CLK, so clock-to-output, edges and drive follow the
-* corner's models. The Verilog sequencer runs on a copy of CLK that leads by
-* clk_lead and hands its outputs to these flops as D.
+* corner's models. The Verilog sequencer runs on a copy of CLK that is
+* clk_advance ahead of it, and hands its outputs to these flops as D.
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* The lead must exceed the flop's setup time at every corner. The sequencer
+* The advance must exceed the flop's setup time at every corner. The sequencer
 * samples CMP that much before CLK rises, which shortens the comparator's
 * time to decide by the same amount.
-.param clk_lead = 1n
+.param clk_advance = 1n
 
 * ----------------------------------------------------------------------------
 * Bridges and sequencer delay
 * ----------------------------------------------------------------------------
-* These only carry D to the kit flops, well inside the lead, so their edges
+* These only carry D to the kit flops, well inside the advance, so their edges
 * and the co-simulation delay do not reach the macro.
 .model to_logic  adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p
 .model to_flop   dac_bridge out_low=0 out_high={vddd} out_undef=0 t_rise=0.1n t_fall=0.1n

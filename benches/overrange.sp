@@ -28,7 +28,7 @@ VBNCH bench   0 {vdd}
 
 * The sequencer's clock has its first edge at 0, so its reset values reach
 * the kit flops before their own first edge.
-VCLK  clk_src 0   PULSE(0 {vddd} {clk_lead} 0.5n 0.5n {tclk/2-0.5n} {tclk})
+VCLK  clk_src 0   PULSE(0 {vddd} {clk_advance} 0.5n 0.5n {tclk/2-0.5n} {tclk})
 RCLK  clk_src clk 50
 VSCLK seq_clk 0   PULSE(0 {vddd} 0 0.5n 0.5n {tclk/2-0.5n} {tclk})
 * RST_N rises half a period away from either clock

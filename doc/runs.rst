@@ -16,8 +16,8 @@ were made at commit 3cfdbe0. The bias drop of the mirror's cascodes was
 then cut from 40 to 33 kOhm (design review, F16), which moved the mirror
 ratio by at most 0.017 % at the locked corners, 0.04 count at full scale,
 and those runs were not repeated. The runs of sections 2, 6 and 7 (range,
-transfer, offset) were made at commit f16016f; its netlists and decks are
-unchanged since. All ran at the four locked corners unless a section says
+transfer, offset) were made at commit f16016f; its netlists are unchanged
+since, and its decks only by the name of the clock-advance parameter. All ran at the four locked corners unless a section says
 otherwise:
 
 =================  ==========================================================

@@ -28,13 +28,13 @@ loaded by the D pin of a dfxtp_1 on CLK, the sequencer's first CMP flop,
 besides the macro's wire estimate. The comparator_tran and offset_mc
 benches drive AZ and RST_INT from the same flop and load CMP the same way.
 
-The Verilog sequencer runs on a copy of CLK that leads it by clk_lead =
-1 ns. Its outputs pass through ideal bridges with 0.1 ns edges and a 50 ps
+The Verilog sequencer runs on a copy of CLK that is clk_advance = 1 ns
+ahead of it. Its outputs pass through ideal bridges with 0.1 ns edges and a 50 ps
 co-simulation delay to the flops' D pins, which they reach 0.9 ns before the
 CLK edge that registers them. The setup time of dfxtp_1 is 0.12 to 0.35 ns
 at ss, -40 C, 1.60 V for fast edges (the kit's Liberty), and a
 characterisation run at slow_cold with D arriving 0.9 ns early gave the
-same clock-to-output as with D 15 ns early. The lead makes the sequencer
+same clock-to-output as with D 15 ns early. The advance makes the sequencer
 sample CMP 1 ns before CLK rises, so the comparator has 11.25 ns instead of
 12.25 ns from its deciding edge, which is the conservative side. The
 sequencer's clock has its first edge at time 0 and CLK its first at 1 ns,
@@ -173,7 +173,7 @@ on conv's first and third fractional counts that the table reads.
    the gain error, a difference of two counts, is the same either way.
 
 2.5 Sequencer outputs unknown before its first edge
-   With the sequencer's clock leading CLK by a period less 1 ns, its first
+   With the sequencer's clock a period less 1 ns ahead of CLK, its first
    edge came 24 ns into the run, and until then its outputs were unknown
    and reached the bridges as 0. The RST_INT flop registered that 0 on the
    first CLK edge, so RST_INT opened for one period at 0.6 ns and the
@@ -213,3 +213,11 @@ on conv's first and third fractional counts that the table reads.
    (the limit there is 221 to 227). comparator_hold, which measures the
    drift alone, runs at gear, reltol 1e-5 and chgtol 1e-17, where its
    figure has converged to 0.01 LSB.
+
+2.9 The transfer table took currents as plain numbers
+   make transfer passes its currents to signoff sim as written, 0.7u and
+   the like, and the run's spec/values.csv names each run by them. The
+   first table script read them with float(), and the transfer run at
+   commit f16016f ended with an error after its last set. The script now
+   reads SPICE suffixes, and a test gives it 0.7u and 1500n, and an
+   unknown suffix that must fail.
