@@ -1,5 +1,5 @@
 # ============================================================================
-# Makefile   build, one conversion set, tests and sign-off
+# Makefile   build, the model, tests and sign-off
 # ============================================================================
 
 PYTHON  ?= python3
@@ -9,9 +9,9 @@ VVP     := $(BUILD)/dualslope_seq.vvp $(BUILD)/seq_x3.vvp
 # cores for the long runs outside CI
 RUN_JOBS ?= 2
 
-.PHONY: all deps build rtl waffle gmid conv testmode offset-mc crossings test pytest signoff clean
+.PHONY: all deps build rtl waffle gmid model conv testmode flow offset-mc crossings test pytest signoff clean
 
-all: deps build conv
+all: deps build model
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -21,14 +21,16 @@ all: deps build conv
 # models and its Icarus bridge. Python packages that the project imports
 # are installed when missing.
 
-IMAGE_TOOLS     := ngspice iverilog vvp signoff magic netgen klayout
-PYTHON_PACKAGES := numpy pytest gdstk klayout
+IMAGE_TOOLS     := ngspice iverilog vvp signoff magic netgen klayout openroad yosys
+PYTHON_PACKAGES := numpy pytest gdstk klayout matplotlib
 
 deps:
 	@for tool in $(IMAGE_TOOLS); do \
 	    command -v $$tool >/dev/null || \
 	        { echo "deps: $$tool is not on PATH; it comes with the machine image"; exit 1; }; \
 	done
+	@[ -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" ] || \
+	    { echo "deps: OpenROAD-flow-scripts is not in FLOW_HOME; it comes with the machine image"; exit 1; }
 	@probe=$$(mktemp -d); \
 	printf 'module probe(input a, output y);\n  assign y = a;\nendmodule\n' > $$probe/probe.v; \
 	printf '%s\n' 'd_cosim probe' 'V1 va 0 PWL(0 0 5n 0 6n 1)' 'A0 [va] [a] tologic' \
@@ -40,7 +42,7 @@ deps:
 	(cd $$probe && iverilog -o probe.vvp probe.v && ngspice -b probe.sp 2>&1) | grep -q '= 1.000000e+00'; \
 	found=$$?; rm -rf $$probe; \
 	[ $$found -eq 0 ] || { echo "deps: ngspice cannot run Icarus through d_cosim (XSPICE and ivlng)"; exit 1; }
-	@$(PYTHON) -c "import numpy, pytest, gdstk, klayout.db" 2>/dev/null || \
+	@$(PYTHON) -c "import numpy, pytest, gdstk, klayout.db, matplotlib" 2>/dev/null || \
 	    $(PYTHON) -m pip install --no-cache-dir -q $(PYTHON_PACKAGES)
 
 # ----------------------------------------------------------------------------
@@ -73,11 +75,24 @@ gmid:
 # Runs
 # ----------------------------------------------------------------------------
 
+# The model at the typical corner, parameters from its block decks, in
+# about a minute: its codes at 0.25, 1 and 1.75 uA, DNL and INL, and its
+# transfer curve with DNL and INL drawn in build/model/transfer.png
+model: build
+	signoff sim benches/runs.toml model_only --corner tt --out $(BUILD)/model
+	$(PYTHON) doc/plots.py --runs $(BUILD)/model --only transfer --out $(BUILD)/model
+
+# one transistor conversion set at tt, about 15 minutes
 conv: build
 	signoff sim $(CONFIG) conv --corner tt
 
 testmode: build
 	signoff sim $(CONFIG) testmode --corner tt
+
+# the sequencer through the stock OpenROAD flow on two cores, about a
+# minute and a half; results in build/flow
+flow:
+	$(PYTHON) benches/seq_flow.py
 
 # 30 fixed-seed samples of the offset left at charge balance, about an hour
 # of CPU, so it stays out of CI
@@ -93,6 +108,18 @@ CROSSING_BENCHES := bias_op mirror_op ota_ac integrator_step rgc_op rgc_ac rgc_n
 
 crossings: build
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j $(RUN_JOBS) --out $(BUILD)/crossings
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# The OTA loop, WE's start-up and one transistor conversion at tt, and the
+# model's transfer curve, into doc/. About 15 minutes, for the conversion.
+
+.PHONY: plots
+
+plots: build
+	signoff sim $(RUN_CONFIG) ota_ac startup conv model_only --corner tt --out $(BUILD)/plots -j 2
+	$(PYTHON) doc/plots.py --runs $(BUILD)/plots
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

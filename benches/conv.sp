@@ -23,7 +23,7 @@ save clk start done1 done2 done3 ref1 ref2 ref3 rst1 rst2 rst3
 + i(v.x1.vawe) i(v.x2.vawe) i(v.x3.vawe)
 + d1_8 d1_7 d1_6 d1_5 d1_4 d1_3 d1_2 d1_1 d1_0
 + d2_8 d2_7 d2_6 d2_5 d2_4 d2_3 d2_2 d2_1 d2_0
-+ d3_8 d3_7 d3_6 d3_5 d3_4 d3_3 d3_2 d3_1 d3_0 ovr1 ovr2 ovr3
++ d3_8 d3_7 d3_6 d3_5 d3_4 d3_3 d3_2 d3_1 d3_0 ovr1 ovr2 ovr3 cmp2
 * A 1 ns step bound: the kit cells doubled the CPU time at 0.5 ns, and the
 * figures moved by under 0.003 count (Conversion Bench and Sequencer, 1.1).
 tran 1n 14.4u
@@ -133,5 +133,22 @@ echo "offset_counts = $&offset_counts"
 echo "idd_ua = $&idd_ua"
 echo "overrange_flags = $&ovr_any"
 echo "extrapolated_counts = $&extrapolated"
+
+* ----------------------------------------------------------------------------
+* Waveforms of the second converter
+* ----------------------------------------------------------------------------
+* VOUT, CMP and REF_EN on a 5 ns grid in a plot of their own, for the
+* datasheet's plot
+
+set conv_plot = $curplot
+setplot new
+compose time start=0 stop=14.4u step=5n
+setscale time
+let vout = interpolate({$conv_plot}.x2.xdut.vout)
+let cmp = interpolate({$conv_plot}.cmp2)
+let ref_en = interpolate({$conv_plot}.ref2)
+set wr_singlescale
+set wr_vecnames
+wrdata conversion.txt vout cmp ref_en
 .endc
 .end

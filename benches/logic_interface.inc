@@ -36,7 +36,7 @@ XFLOP CLK D VSS VSS VDDD VDDD Q sky130_fd_sc_hd__dfxtp_1
 * ----------------------------------------------------------------------------
 * Buffered output
 * ----------------------------------------------------------------------------
-* WE_PRE is a gate of RST_N and the hold chain, not a flop, so a small kit
+* WE_PRE is a gate of RST_N and TEST, not a flop, so a small kit
 * buffer drives it. The same buffer holds an enable that stays at one level
 * all through a bench, where a flop would only add devices to every time
 * step.

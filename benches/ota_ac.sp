@@ -139,6 +139,10 @@ foreach shift $shifts
   if $shift = 0
     set idd_nom    = $idd
     set offset_nom = $offset
+    * loop gain at the resting output for the datasheet's plot
+    set wr_singlescale
+    set wr_vecnames
+    wrdata ota_loop.txt tdb tph
   end
   let index = index + 1
 end

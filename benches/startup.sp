@@ -27,7 +27,7 @@ ICELLSRC 0 we {icell}
 CCELL we 0 {ccell}
 VVWE vwe_src 0 1.3
 RVWE vwe_src vwe {rvwe}
-* WE_PRE from the sequencer: high while RST_N is low, 1 ns fall
+* WE_PRE from the sequencer: high while RST_N is low with TEST high, 1 ns fall
 VPRE pre_src 0 PWL(0 {vddd} {tlow} {vddd} {tlow + 1n} 0)
 RPRE pre_src we_pre 1k
 * ICELL into SUM through the steering switches, which are the input's next
@@ -83,6 +83,12 @@ while index le 4
   let sense_error = 1e3 * max(abs(sense_release), abs(sense_later))
   let runs = runs + (error ge 0) * (sense_error ge 0)
   echo "icell $current ccell $cell: tlow $&release s, pin $&pin_release then $&pin_later, sense $&sense_release then $&sense_later"
+  * WE through the precharge at 0.25 uA and 100 nF for the datasheet's plot
+  if index eq 2
+    set wr_singlescale
+    set wr_vecnames
+    wrdata startup.txt v(we) v(vwe) v(we_pre)
+  end
   if index le 2
     let worst_100n = max(worst_100n, error)
   else

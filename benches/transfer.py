@@ -80,13 +80,47 @@ def points(folders, figures):
     return found
 
 
-def table(found):
+def model_transitions(folder, corner):
+    """Transition currents in A, code 1 upwards, from the model bench's
+    transfer.csv of one corner."""
+    path = Path(folder) / "spec" / "model_only" / corner / "transfer.csv"
+    if not path.exists():
+        raise ValueError(f"{path} is missing")
+    edges = []
+    with open(path, newline="") as stream:
+        for number, line in enumerate(csv.DictReader(stream), 1):
+            try:
+                code, current = int(line["code"]), float(line["transition_ua"]) * 1e-6
+            except (KeyError, TypeError, ValueError):
+                raise ValueError(f"{path}: row {number} is garbled")
+            if code != number or (edges and current < edges[-1]):
+                raise ValueError(f"{path}: row {number} is out of order")
+            edges.append(current)
+    if not edges:
+        raise ValueError(f"{path} holds no transition")
+    return edges
+
+
+def model_code(edges, current):
+    """The model's code: the number of transitions at or below the current."""
+    return sum(1 for edge in edges if edge <= current)
+
+
+def table(found, model=None):
     columns = ["Corner", "Current (uA)", "Ideal", "Code", "Count", "Code error", "Count error"]
+    if model is not None:
+        columns += ["Model", "Model - code"]
     rows = []
+    edges = {}
     for (corner, current), entry in sorted(found.items(), key=lambda item: (item[0][0], item[0][1])):
         ideal = COUNTS_PER_UA * current / 1e-6
         rows.append([corner, f"{current * 1e6:.4f}", f"{ideal:.2f}", f"{entry['code']:.0f}",
                      f"{entry['frac']:.3f}", f"{entry['code'] - ideal:+.2f}", f"{entry['frac'] - ideal:+.3f}"])
+        if model is not None:
+            if corner not in edges:
+                edges[corner] = model_transitions(model, corner)
+            code = model_code(edges[corner], current)
+            rows[-1] += [f"{code}", f"{code - entry['code']:+.0f}"]
     widths = [max(len(text) for text in column) for column in zip(columns, *rows)]
     rule = "  ".join("=" * width for width in widths)
     lines = [rule, "  ".join(text.ljust(width) for text, width in zip(columns, widths)), rule]
@@ -98,9 +132,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="transfer table from conv runs")
     parser.add_argument("runs", nargs="+", help="folders given to signoff sim --out")
     parser.add_argument("--config", default="signoff/dualslope.toml")
+    parser.add_argument("--model", help="folder given to signoff sim --out for model_only")
     args = parser.parse_args(argv)
     try:
-        print(table(points(args.runs, row_figures(args.config))))
+        print(table(points(args.runs, row_figures(args.config)), args.model))
     except (ValueError, KeyError, OSError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1

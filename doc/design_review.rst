@@ -98,8 +98,8 @@ section 2 where a row holds them; the others say which run made them.
      - zero current with a positive offset reads 255 with OVR.
      - high
      - decisions before REF_EN acts are ignored; the count clamps at zero
-     - in the sequencer; seq_sim at four offsets: not yet, comes with the
-       sequencer's bench
+     - seq_sim (row seq_bench): 0 A with comparator offsets of -3, -0.5,
+       +0.5 and +3 LSB reads 0, 0, at most 2 and at most 4, with OVR low
    * - R10
      - a discharged cell never reaches VWE after power-up.
      - medium
@@ -132,8 +132,8 @@ section 2 where a row holds them; the others say which run made them.
      - 100 uF cell at 0 V and a short RST_N: WE is not precharged and the
        converter reads 0 for minutes.
      - high
-     - precharge switch; RST_N low for at least 14 (R_pre + R_VWE) C_CELL
-       plus 32 clock periods (F3)
+     - precharge switch; RST_N low with TEST high for at least
+       14 (R_pre + R_VWE) C_CELL (F3, F17)
      - startup at 100 nF and 100 uF from 0 V with that low time (rows
        c3_we_error_100n and c3_we_error_100u)
    * - C4
@@ -141,10 +141,10 @@ section 2 where a row holds them; the others say which run made them.
        charge returns only through 5 kOhm x C_CELL and the next conversions
        read up to 2 % low.
      - high
-     - the precharge switch closes only after RST_N has been low for 32
-       clock periods
+     - the precharge switch closes only while RST_N is low with TEST high
+       (F17; it first closed after 32 periods of RST_N low)
      - conv at every corner: the 50 ns reset before the conversions leaves
-       the codes of section 2
+       the codes of section 2; seq_sim checks WE_PRE
 
 2 Review of the First Cut
 -------------------------
@@ -202,9 +202,9 @@ in the README, unless a row says otherwise.
      - ff, 1.62 V, 125 C: the lvt precharge switch, gate at VDDA, passes
        2.5 nA across the I x 5.1 kOhm between WE and VWE, -0.12 % of gain.
      - medium
-     - pfet_01v8 precharge switch (W/L 333); RST_N low for
-       14 (R_pre + R_VWE) C_CELL plus 32 periods, because at 1.62 V the
-       switch first charges the cell in saturation
+     - pfet_01v8 precharge switch (W/L 333); RST_N low with TEST high for
+       14 (R_pre + R_VWE) C_CELL, because at 1.62 V the switch first
+       charges the cell in saturation
      - rgc_op icell_error_pa 194 at fast_hot_1v62 (0.01 % of full
        scale); startup rows c3_we_error_100n and c3_we_error_100u
    * - F4
@@ -322,6 +322,29 @@ in the README, unless a row says otherwise.
      - fast_hot_rc_high kept as the fifth corner of the sign-off, where
        r3_frac_100 and mirror_systematic now hold it: 127.69 counts and 0.130 %; make
        crossings, Crossings Beyond the Locked Corners
+   * - F17
+     - power-up with RST_N low from the first instant: the 32 flops that
+       delayed WE_PRE after RST_N fell hold no known state, so WE_PRE was
+       unknown for 32 periods in Icarus and could close at once or not at
+       all in silicon, and the reset test fails on it.
+     - medium
+     - WE_PRE is RST_N low AND TEST high, a gate of two pins, known from
+       the first instant with or without CLK. A logic reset with TEST low
+       never closes the switch (C4), and a precharge holds TEST high
+       through the RST_N low time (C3).
+     - seq_sim: unknown_outputs (the reset test) and its WE_PRE checks;
+       the startup rows drive WE_PRE as the gate does
+   * - F18
+     - the stock flow on the sequencer: CMP drove the enables of the ten
+       code flops, found and REF_EN through a gate, a buffer and a mux per
+       bit, with 0.215 ns of setup slack at the slow corner. A decision that
+       the latch finishes late could meet setup at some of those flops and
+       miss it at others, and leave a code of mixed bits.
+     - medium
+     - one decision flop on CMP, read by every other register; the code is
+       the count less one, and REF_EN stays high one period longer
+     - seq_sim (REF_EN high exactly code + 2 periods, every code check);
+       seq_flow slack at both corners; the conv and model codes
 
 3 Open Runs of the First Review
 -------------------------------

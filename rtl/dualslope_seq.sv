@@ -42,9 +42,8 @@ module dualslope_seq (
     logic [9:0]  code;
     logic        found;
     logic        mode;
-    logic        last_mode;
-    logic        long_reset;
     logic        overrange;
+    logic        decided;
 
     // ------------------------------------------------------------------------
     // Reset release and input synchronisers
@@ -71,22 +70,25 @@ module dualslope_seq (
         end
 
     // ------------------------------------------------------------------------
+    // Comparator decision
+    // ------------------------------------------------------------------------
+    // CMP reaches the sequence through this one flop, so a decision that the
+    // latch finishes late is seen by every register on the same edge. It
+    // costs one period of latency, which the DEINT state takes off the count.
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) decided <= 1'b0;
+        else          decided <= cmp;
+
+    // ------------------------------------------------------------------------
     // Cell precharge
     // ------------------------------------------------------------------------
-    // The switch closes only once RST_N has been low for PRECHARGE_HOLD
-    // periods. A short logic reset then never moves a charged cell, whose
-    // charge would take R x C_CELL to hand back to ICELL. Ones shift in, so
-    // the chain also leaves an unknown power-up state on its own.
+    // The switch closes only while RST_N is low with TEST held high. A logic
+    // reset alone then never moves a charged cell, whose charge would take
+    // R x C_CELL to hand back to ICELL. Both terms are pins, so WE_PRE is
+    // known from the first instant of a power-up reset, with or without CLK.
 
-    localparam int PRECHARGE_HOLD = 32;
-
-    logic [PRECHARGE_HOLD-1:0] hold;
-
-    always_ff @(posedge clk or posedge rst_n)
-        if (rst_n) hold <= '0;
-        else       hold <= {hold[PRECHARGE_HOLD-2:0], 1'b1};
-
-    assign we_pre = ~rst_n & hold[PRECHARGE_HOLD-1];
+    assign we_pre = ~rst_n & test;
 
     // ------------------------------------------------------------------------
     // Sequence
@@ -102,8 +104,6 @@ module dualslope_seq (
             code       <= '0;
             found      <= 1'b0;
             mode       <= 1'b0;
-            last_mode  <= 1'b0;
-            long_reset <= 1'b1;
             overrange  <= 1'b0;
             int_en     <= 1'b0;
             tst_en     <= 1'b0;
@@ -117,14 +117,14 @@ module dualslope_seq (
             count <= count + 10'd1;
 
             case (state)
+                // a start from idle always takes the long reset
                 S_IDLE: begin
                     rst_int <= 1'b1;
                     count   <= '0;
                     if (start_sync[1]) begin
                         state <= S_RESET;
                         mode  <= test_sync[1];
-                        last  <= (long_reset || test_sync[1] != last_mode)
-                                 ? 10'(RESET_LONG - 1) : 10'(RESET_SHORT - 1);
+                        last  <= 10'(RESET_LONG - 1);
                     end
                 end
 
@@ -149,14 +149,14 @@ module dualslope_seq (
                         found  <= 1'b0;
                     end
 
-                // CMP seen on the edge that entered DEINT was decided before
-                // REF_EN acted, so it never reaches this state. The first edge
-                // here carries the decision of half a period after REF_EN rose,
-                // so the count of that edge is the code.
+                // The decision flop holds on the first edge here what the latch
+                // decided before REF_EN acted, so that edge is skipped. The
+                // second carries the decision of half a period after REF_EN
+                // rose, code 0, so the code is the count less one.
                 S_DEINT: begin
-                    if (cmp && !found) begin
+                    if (decided && count != 0 && !found) begin
                         found  <= 1'b1;
-                        code   <= count;
+                        code   <= count - 10'd1;
                         ref_en <= 1'b0;
                     end
                     if (count == last) begin
@@ -179,18 +179,14 @@ module dualslope_seq (
                         ovr  <= !found || (!mode && code >= 10'd256);
                         done <= 1'b1;
                     end else begin
-                        last_mode  <= mode;
-                        long_reset <= overrange;
-                        count      <= '0;
+                        count <= '0;
                         if (start_sync[1]) begin
                             state <= S_RESET;
                             mode  <= test_sync[1];
                             last  <= (overrange || test_sync[1] != mode)
                                      ? 10'(RESET_LONG - 1) : 10'(RESET_SHORT - 1);
-                        end else begin
-                            state      <= S_IDLE;
-                            long_reset <= 1'b1;
-                        end
+                        end else
+                            state <= S_IDLE;
                     end
 
                 default: state <= S_IDLE;

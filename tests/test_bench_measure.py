@@ -104,6 +104,7 @@ def conv_circuit(fracs, codes, currents=(80e-6, 79e-6, 81e-6), trips=(None,) * 3
             f"X{k} channel{k}",
             bits(f"d{k}_", code),
             f"VOVR{k} ovr{k} 0 0",
+            f"VCMP{k} cmp{k} 0 0",
             # 3x the current outside the averaging window
             f"VDDA{k} vdda{k} 0 {VDDD}",
             f"ILOAD{k} vdda{k} 0 PWL(0 {3 * current} 0.99u {3 * current} 1u {current} "

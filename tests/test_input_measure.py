@@ -274,7 +274,7 @@ def startup_circuit(deck, pin, sense, with_sense=True):
     ]
     if with_sense:
         lines.append(f"VSENSE sense vwe {error_wave(held, *[{k: v[i] for k, v in sense.items()} for i in (0, 1)])}")
-    lines += [".ends fakesense", "XDUT vwe fakesense", ".ic v(we)=0"]
+    lines += [".ends fakesense", "XDUT vwe fakesense", "VWEPRE we_pre 0 0", ".ic v(we)=0"]
     return "\n".join(lines)
 
 

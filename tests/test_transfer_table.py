@@ -194,3 +194,66 @@ def test_unknown_suffix_fails(project):
     result = run(project, "a")
     assert result.returncode != 0
     assert "0.7q" in result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Model column
+# ----------------------------------------------------------------------------
+# Made-up model transitions 0.1 LSB early at tt and 0.3 LSB late at fast_hot:
+# 1 uA sits 0.5 LSB above transition 128 at tt and 0.2 LSB above it at
+# fast_hot, so both read 128, while 1.995 uA reads 255 at both.
+
+LSB = 1e-6 / 128
+
+
+def write_model(folder, corner, shift, rows=None):
+    path = folder / "spec" / "model_only" / corner / "transfer.csv"
+    path.parent.mkdir(parents=True)
+    if rows is None:
+        rows = [f"{k},{((k - 0.5 + shift) * LSB) * 1e6:.9f},0,0" for k in range(1, 256)]
+    path.write_text("\n".join(["code,transition_ua,dnl_lsb,inl_lsb", *rows]) + "\n")
+
+
+def parse_model(output):
+    rows = {}
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 9 and not line.startswith("=") and words[0] != "Corner":
+            rows[(words[0], float(words[1]))] = [float(word) for word in words[2:]]
+    return rows
+
+
+def run_model(project, model, *runs):
+    return subprocess.run([sys.executable, str(SCRIPT), "--config", "record.toml", "--model", model, *runs],
+                          cwd=project, capture_output=True, text=True, timeout=60)
+
+
+def test_model_column_known_answer(project):
+    write_run(project / "a", values("tt", [0.0, 1e-06, 1.995e-06], [0, 129, 255], [0.2, 128.1, 255.1])
+              + values("fast_hot", [0.0, 1e-06, 1.995e-06], [0, 127, 254], [0.2, 127.9, 254.9]))
+    write_model(project / "m", "tt", -0.1)
+    write_model(project / "m", "fast_hot", 0.3)
+    result = run_model(project, "m", "a")
+    assert result.returncode == 0, result.stderr
+    rows = parse_model(result.stdout)
+    assert rows[("tt", 1.0)][5:] == [128, -1]
+    assert rows[("fast_hot", 1.0)][5:] == [128, 1]
+    assert rows[("tt", 1.995)][5:] == [255, 0]
+    assert rows[("fast_hot", 1.995)][5:] == [255, 1]
+    assert rows[("tt", 0.0)][5:] == [0, 0]
+
+
+def test_model_column_missing_corner_fails(project):
+    write_run(project / "a", values("fast_hot", [0.0, 1e-06, 1.5e-06], [0, 128, 192], [0.2, 128.1, 192.3]))
+    write_model(project / "m", "tt", 0.0)
+    result = run_model(project, "m", "a")
+    assert result.returncode != 0
+    assert "transfer.csv is missing" in result.stderr
+
+
+@pytest.mark.parametrize("rows", [["1,abc,0,0"], ["2,0.0039,0,0"], ["1,0.0039,0,0", "2,0.0010,0,0"], []])
+def test_model_column_garbled_fails(project, rows):
+    write_run(project / "a", values("tt", [0.0, 1e-06, 1.5e-06], [0, 128, 192], [0.2, 128.1, 192.3]))
+    write_model(project / "m", "tt", 0.0, rows)
+    result = run_model(project, "m", "a")
+    assert result.returncode != 0

@@ -21,7 +21,7 @@ cells at transistor level (benches/logic_interface.inc), so that the
 corner's models set clock-to-output delay, edges and drive. Each enable
 that changes during a bench is registered by a sky130_fd_sc_hd__dfxtp_1 on
 CLK, powered from VDDD at the corner's vddd, whose Q drives the macro's pin
-directly. WE_PRE, a gate of RST_N and the hold chain in the sequencer, is
+directly. WE_PRE, a gate of RST_N and TEST in the sequencer, is
 driven by a sky130_fd_sc_hd__buf_1, and so is every enable that stays at
 one level through a bench (TST_EN in conv, INT_EN in testmode). CMP is
 loaded by the D pin of a dfxtp_1 on CLK, the sequencer's first CMP flop,
@@ -156,10 +156,12 @@ on conv's first and third fractional counts that the table reads.
    through 5 kOhm x C_CELL (0.5 ms at 100 nF), ICELL stayed 0.3 to 2 % low
    for the whole conversion. Codes read 127 and 222 or 223 instead of 128
    and 224 at tt. A decoupling capacitor on VWE only moved the error, since
-   the two capacitances then share the charge. The precharge switch now
-   closes only after RST_N has been low for 32 clock periods, so a short
-   logic reset leaves the cell alone. A deliberate precharge holds RST_N low
-   for the time given in the rgc notes plus those 32 periods.
+   the two capacitances then share the charge. The precharge switch then
+   closed only after RST_N had been low for 32 clock periods, but that
+   chain of flops holds no known state at power-up (design review, F17).
+   It now closes only while RST_N is low with TEST high, so a logic reset
+   leaves the cell alone, and a deliberate precharge holds RST_N low with
+   TEST high for the time given in the rgc notes.
 
 2.4 The fractional count read the OTA's offset
    The fractional count first ran to VOUT crossing VCM. Once the comparator

@@ -171,8 +171,8 @@ stay low for
 
 to bring WE within 1 mV of VWE. With R_VWE = 100 Ohm this is 364 us at
 100 nF and 0.364 s at 100 uF. The startup bench uses exactly this time.
-The sequencer raises WE_PRE only after RST_N has been low for 32 clock
-periods, so those 0.8 us add to t_low.
+The sequencer raises WE_PRE while RST_N is low with TEST high, so a
+precharge holds TEST high for the whole of t_low.
 
 Just after release WE is still at VWE and ICELL carries only the part of
 the cell current that did not flow through the switch. ICELL then reaches
