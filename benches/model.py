@@ -29,7 +29,12 @@ BLOCK_DECKS = {
     "model_input":     "benches/model_input.sp",
     "model_timing":    "benches/model_timing.sp",
 }
-CONV_DECK = "benches/conv.sp"
+# The transistor codes come from the zero deck's single converter, run once
+# for each current and side by side, where conv's three converters in one
+# run cost about twice the CPU time.
+CONVERSION_DECK = "benches/zero.sp"
+CONVERSION_PARAM = ".param icell = 0"
+CURRENTS = {"025": "0.25u", "100": "1u", "175": "1.75u"}
 SOURCES = ["benches/model_tb.sv", "model/dualslope_model.sv", "rtl/dualslope_seq.sv"]
 
 # conv's bench references: 1 uA with 2 GOhm from a bench rail at vdd
@@ -200,11 +205,17 @@ def expand(text):
     return "\n".join(lines)
 
 
-def run_deck(name, path, work, env):
-    """Run one deck through the corner's header and netlist; its figures."""
+def run_deck(name, path, work, env, params=None):
+    """Run one deck through the corner's header and netlist; its figures.
+    params replaces whole .param lines of the deck."""
     folder = work / name
     folder.mkdir(parents=True, exist_ok=True)
-    lines = expand((ROOT / path).read_text()).splitlines()
+    text = expand((ROOT / path).read_text())
+    for old, new in (params or {}).items():
+        if text.count(old) != 1:
+            raise BenchError(f"{path} does not hold the line {old!r} once")
+        text = text.replace(old, new)
+    lines = text.splitlines()
     text = "\n".join([lines[0],
                       f".include {env['SIGNOFF_HEADER']}",
                       f".include {env['SIGNOFF_NETLIST']}",
@@ -252,7 +263,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--no-transistors", action="store_true",
                         help="model only, without the transistor conversion set")
-    parser.add_argument("--jobs", type=int, default=1, help="block decks run side by side")
+    parser.add_argument("--jobs", type=int, default=1, help="simulations run side by side")
     options = parser.parse_args()
 
     env = os.environ
@@ -264,17 +275,23 @@ def main():
 
     try:
         with ThreadPoolExecutor(max_workers=max(1, options.jobs)) as pool:
+            conversions = {}
+            if not options.no_transistors:
+                conversions = {tag: pool.submit(run_deck, f"conversion_{tag}", CONVERSION_DECK, work, env,
+                                                {CONVERSION_PARAM: f".param icell = {current}"})
+                               for tag, current in CURRENTS.items()}
             jobs = {name: pool.submit(run_deck, name, path, work, env)
                     for name, path in BLOCK_DECKS.items()}
             blocks = {name: job.result() for name, job in jobs.items()}
-        values, i_ref = parameters(blocks, vdd)
-        codes, transitions, missing = run_model(values, i_ref, work)
-        dnl, inl, width = linearity(transitions)
-        write_transfer(work / "transfer.csv", transitions, dnl, inl)
-        transistor = None
-        if not options.no_transistors:
-            found = run_deck("conv", CONV_DECK, work, env)
-            transistor = [figure(found, f"code_{tag}", "conv") for tag in ("025", "100", "175")]
+            values, i_ref = parameters(blocks, vdd)
+            codes, transitions, missing = run_model(values, i_ref, work)
+            dnl, inl, width = linearity(transitions)
+            write_transfer(work / "transfer.csv", transitions, dnl, inl)
+            transistor = None
+            if conversions:
+                found = {tag: job.result() for tag, job in conversions.items()}
+                transistor = [(figure(found[tag], "code", "zero"), figure(found[tag], "overrange", "zero"))
+                              for tag in CURRENTS]
     except BenchError as error:
         sys.exit(f"model: {error}")
 
@@ -290,8 +307,9 @@ def main():
     print(f"dnl_signed_lsb = {worst(dnl):.4f}")
     print(f"inl_signed_lsb = {worst(inl):.4f}")
     if transistor is not None:
-        for (_, code, _), other, tag in zip(codes, transistor, ("025", "100", "175")):
+        for (_, code, _), (other, flag), tag in zip(codes, transistor, CURRENTS):
             print(f"transistor_code_{tag} = {other:.0f}")
+            print(f"transistor_overrange_{tag} = {flag:.0f}")
             print(f"agree_{tag}_lsb = {code - other:.0f}")
 
 

@@ -5,6 +5,8 @@ zero one conversion at zero cell current
 
 .param tclk  = 25n
 .param ccell = 100n
+* the model bench runs this converter at other currents too
+.param icell = 0
 
 .include $ROOT/spice/integrator.spice
 .include $ROOT/spice/dualslope.spice
@@ -62,7 +64,7 @@ XCMP clk cmp           vdd_seq 0 cmp_flop
 * Converter
 * ============================================================================
 
-X1 vdda bench clk cmp int_en tst_en ref_en rst_int we_pre channel icell=0
+X1 vdda bench clk cmp int_en tst_en ref_en rst_int we_pre channel icell={icell}
 
 .control
 set num_threads=1

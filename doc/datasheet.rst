@@ -120,12 +120,10 @@ Each figure names the run that made it, from the list below.
 =============  ==================================================================
 Run            Command
 =============  ==================================================================
-sign-off       ``signoff run signoff/dualslope.toml`` at commit 04ca052
+sign-off       ``signoff run signoff/dualslope.toml`` at commit 8a0eb10
 core sign-off  ``signoff run signoff/waffle_core.toml`` at commit f16016f
 offset run     ``make offset-mc`` at commit f16016f (30 fixed seeds at tt)
 =============  ==================================================================
-
-Rows that are not yet run name the bench that will make them.
 
 In the sign-off run the waffle core is its extracted layout (Magic, from
 the drawn GDS) and every other block is a schematic netlist with estimated
@@ -357,64 +355,64 @@ design review (Design Review Findings), beside the specification's rows.
      - schematic, 30 seeds
    * - DNL (LSB)
      - 0.5 max
-     - not yet run
+     - 0.032 (0.014 to 0.032)
      - all five
-     - model bench
+     - sign-off
      - model
    * - INL (LSB)
      - 1 max
-     - not yet run
+     - 0.038 (0.012 to 0.040)
      - all five
-     - model bench
+     - sign-off
      - model
    * - Model code less transistor code at 0.25 uA (LSB)
      - +-1
-     - not yet run
+     - 0 at every corner
      - all five
-     - model bench
-     - model and schematic
+     - sign-off
+     - model, and schematic with extracted core
    * - Model code less transistor code at 1 uA (LSB)
      - +-1
-     - not yet run
+     - 0 at every corner
      - all five
-     - model bench
-     - model and schematic
+     - sign-off
+     - model, and schematic with extracted core
    * - Model code less transistor code at 1.75 uA (LSB)
      - +-1
-     - not yet run
+     - 0, and -1 at fast_hot and fast_hot_rc_high
      - all five
-     - model bench
-     - model and schematic
+     - sign-off
+     - model, and schematic with extracted core
    * - Failed checks of the self-checking sequencer bench
      - 0
-     - not yet run
-     - tt
-     - seq_sim bench
-     - model
+     - 0
+     - none (RTL)
+     - sign-off
+     - RTL and model
    * - Sequencer outputs unknown after reset in Icarus
      - 0
-     - not yet run
-     - tt
-     - seq_sim bench
+     - 0
+     - none (RTL)
+     - sign-off
      - RTL
    * - Routing violations of the sequencer in the stock flow
      - 0
-     - not yet run
-     - tt
-     - seq_flow bench
-     - sky130hd
+     - 0
+     - slow and fast
+     - sign-off
+     - routed layout, sky130hd
    * - Worst slack at the slow corner, 5 % derate, 40 MHz (ns)
      - 0 min
-     - not yet run
-     - tt
-     - seq_flow bench
-     - sky130hd
+     - 0.274
+     - ss, 1.60 V, -40 C
+     - sign-off
+     - routed layout, OpenRCX
    * - Worst slack at the fast corner, 5 % derate, 40 MHz (ns)
      - 0 min
-     - not yet run
-     - tt
-     - seq_flow bench
-     - sky130hd
+     - 0.102
+     - ff, 1.95 V, -40 C
+     - sign-off
+     - routed layout, OpenRCX
 
 The mirror rows (ratio sigma, systematic ratio error and both test-mode
 rows) are judged on the extracted core, as the specification asks. Each
@@ -582,10 +580,9 @@ current read low.
 -------
 
 The plots below are made by doc/plots.py from the run folder of
-``make plots``, which runs ``signoff sim signoff/dualslope.toml ota_ac
-startup conv --corner tt --out build/plots``. The run was made at commit
-86578a7 with the data-writing lines of the three decks added, and its
-printed figures equal those of the sign-off at tt.
+``make plots``, which runs ``signoff sim benches/runs.toml ota_ac startup
+conv model_only --corner tt --out build/plots``. The run was made at
+commit 8a0eb10, and its printed figures equal those of the sign-off at tt.
 
 .. figure:: ota_loop.png
    :width: 90 %
@@ -613,9 +610,13 @@ printed figures equal those of the sign-off at tt.
    while REF_EN holds IREF2 on SUM (shaded). The dashed line marks the
    comparator's trip, 128.4 periods after REF_EN rises.
 
-The plot of the model's transfer curve, DNL and INL waits for the model's
-run, which does not exist yet. doc/plots.py draws it as transfer.png from
-the transfer.csv that the model bench writes in its run folder.
+.. figure:: transfer.png
+   :width: 90 %
+
+   The model's transfer curve, DNL and INL at tt, with its parameters from
+   the block decks at that corner (model_only, model). DNL and INL use the
+   endpoint line through the transitions into codes 1 and 255, and each
+   transition is known to 1/64 LSB.
 
 8 Not Covered Yet
 -----------------
@@ -624,12 +625,6 @@ The items below are open. The pending list of the sign-off
 (signoff/pending) names every row, cell and fault that is not met or not
 built, with its reason.
 
-* The behavioural model does not exist, so the DNL, INL and
-  model-agreement rows of section 3 are not yet run, and neither is the
-  planted circuit fault that must move a figure of the model.
-* The sequencer's self-checking bench, its reset test in Icarus and its
-  stock-flow script are not built, so their rows and the planted logic
-  fault are not yet run.
 * The offset left at charge balance after the auto-zero is 0.57 LSB sigma
   over 30 seeds at tt, against the project's own budget of 0.15 LSB, which
   is no locked limit (c2_offset_sigma). The latch offset stands behind a
@@ -644,8 +639,15 @@ built, with its reason.
   run 1.995 uA read 255 with OVR at slow_cold and fast_hot from counts of
   255.11 and 254.78 (Transistor Runs Outside CI, section 6). The
   fractional counts do not carry this residue.
+* The model reads the next code from a fractional count of about 0.5, the
+  transistors from about 0.32 at tt, so at ten of the 48 currents of the
+  transfer run the model reads one code lower (Transistor Runs Outside CI,
+  section 6). The cause of the 0.18 period between the two is not traced.
+  The model's output does not saturate, so it does not show the recovery
+  after an overrange that the long reset is for.
 * Only the waffle core is drawn. Every other block is a schematic with
-  estimated wire loads.
+  estimated wire loads, and the sequencer is routed by the stock flow but
+  simulated from its RTL.
 * The precharge is shown by the startup bench with WE_PRE from a bench
   source. No transistor run drives WE_PRE from the sequencer's RST_N and
   TEST.

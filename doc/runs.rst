@@ -17,7 +17,10 @@ then cut from 40 to 33 kOhm (design review, F16), which moved the mirror
 ratio by at most 0.017 % at the locked corners, 0.04 count at full scale,
 and those runs were not repeated. The runs of sections 2, 6 and 7 (range,
 transfer, offset) were made at commit f16016f; its netlists are unchanged
-since, and its decks only by the name of the clock-advance parameter. All ran at the four locked corners unless a section says
+since, and its decks only by the name of the clock-advance parameter and
+the waveform files of the datasheet's plots. The sequencer has since taken
+CMP through a decision flop (design review, F18), which leaves every code
+as it was by design, and these runs were not repeated with it. All ran at the four locked corners unless a section says
 otherwise:
 
 =================  ==========================================================
@@ -175,60 +178,64 @@ switches' charge, and all of it stays under 0.02 LSB.
 make transfer ran conv at four sets of three currents, twelve from 0 to
 1.995 uA, at the four locked corners, in 228 CPU-minutes, and
 benches/transfer.py wrote the table below from the runs. "Ideal" is 128
-counts a uA; "Count" is the fractional count from VOUT.
+counts a uA; "Count" is the fractional count from VOUT. "Model" is the
+model's code at the same current and corner, read from the transitions of
+``signoff sim benches/runs.toml model_only --corner ALL`` at commit
+8a0eb10 (``benches/transfer.py --model``), whose parameters come from the
+block decks at that corner.
 
-=============  ============  ======  ====  =======  ==========  ===========
-Corner         Current (uA)  Ideal   Code  Count    Code error  Count error
-=============  ============  ======  ====  =======  ==========  ===========
-fast_hot       0.0000        0.00    0     0.203    +0.00       +0.203
-fast_hot       0.1000        12.80   13    12.756   +0.20       -0.044
-fast_hot       0.3000        38.40   39    38.301   +0.60       -0.099
-fast_hot       0.5000        64.00   64    63.845   +0.00       -0.155
-fast_hot       0.7000        89.60   90    89.388   +0.40       -0.212
-fast_hot       0.9000        115.20  116   114.932  +0.80       -0.268
-fast_hot       1.1000        140.80  141   140.476  +0.20       -0.324
-fast_hot       1.3000        166.40  167   166.021  +0.60       -0.379
-fast_hot       1.5000        192.00  192   191.564  +0.00       -0.436
-fast_hot       1.7000        217.60  218   217.106  +0.40       -0.494
-fast_hot       1.9000        243.20  244   242.650  +0.80       -0.550
-fast_hot       1.9950        255.36  255   254.784  -0.36       -0.576
-fast_hot_1v62  0.0000        0.00    0     0.223    +0.00       +0.223
-fast_hot_1v62  0.1000        12.80   13    12.770   +0.20       -0.030
-fast_hot_1v62  0.3000        38.40   38    38.317   -0.40       -0.083
-fast_hot_1v62  0.5000        64.00   64    63.862   +0.00       -0.138
-fast_hot_1v62  0.7000        89.60   90    89.408   +0.40       -0.192
-fast_hot_1v62  0.9000        115.20  115   114.953  -0.20       -0.247
-fast_hot_1v62  1.1000        140.80  141   140.499  +0.20       -0.301
-fast_hot_1v62  1.3000        166.40  166   166.045  -0.40       -0.355
-fast_hot_1v62  1.5000        192.00  192   191.590  +0.00       -0.410
-fast_hot_1v62  1.7000        217.60  218   217.134  +0.40       -0.466
-fast_hot_1v62  1.9000        243.20  243   242.678  -0.20       -0.522
-fast_hot_1v62  1.9950        255.36  255   254.813  -0.36       -0.547
-slow_cold      0.0000        0.00    0     0.194    +0.00       +0.194
-slow_cold      0.1000        12.80   13    12.828   +0.20       +0.028
-slow_cold      0.3000        38.40   39    38.399   +0.60       -0.001
-slow_cold      0.5000        64.00   64    63.970   +0.00       -0.030
-slow_cold      0.7000        89.60   90    89.540   +0.40       -0.060
-slow_cold      0.9000        115.20  115   115.112  -0.20       -0.088
-slow_cold      1.1000        140.80  141   140.682  +0.20       -0.118
-slow_cold      1.3000        166.40  167   166.254  +0.60       -0.146
-slow_cold      1.5000        192.00  192   191.825  +0.00       -0.175
-slow_cold      1.7000        217.60  218   217.395  +0.40       -0.205
-slow_cold      1.9000        243.20  243   242.967  -0.20       -0.233
-slow_cold      1.9950        255.36  255   255.113  -0.36       -0.247
-tt             0.0000        0.00    0     0.187    +0.00       +0.187
-tt             0.1000        12.80   13    12.783   +0.20       -0.017
-tt             0.3000        38.40   39    38.346   +0.60       -0.054
-tt             0.5000        64.00   64    63.908   +0.00       -0.092
-tt             0.7000        89.60   90    89.469   +0.40       -0.131
-tt             0.9000        115.20  115   115.033  -0.20       -0.167
-tt             1.1000        140.80  141   140.594  +0.20       -0.206
-tt             1.3000        166.40  166   166.156  -0.40       -0.244
-tt             1.5000        192.00  192   191.717  +0.00       -0.283
-tt             1.7000        217.60  217   217.279  -0.60       -0.321
-tt             1.9000        243.20  243   242.841  -0.20       -0.359
-tt             1.9950        255.36  255   254.983  -0.36       -0.377
-=============  ============  ======  ====  =======  ==========  ===========
+=============  ============  ======  ====  =======  ==========  ===========  =====  ============
+Corner         Current (uA)  Ideal   Code  Count    Code error  Count error  Model  Model - code
+=============  ============  ======  ====  =======  ==========  ===========  =====  ============
+fast_hot       0.0000        0.00    0     0.203    +0.00       +0.203       0      +0
+fast_hot       0.1000        12.80   13    12.756   +0.20       -0.044       13     +0
+fast_hot       0.3000        38.40   39    38.301   +0.60       -0.099       38     -1
+fast_hot       0.5000        64.00   64    63.845   +0.00       -0.155       64     +0
+fast_hot       0.7000        89.60   90    89.388   +0.40       -0.212       90     +0
+fast_hot       0.9000        115.20  116   114.932  +0.80       -0.268       115    -1
+fast_hot       1.1000        140.80  141   140.476  +0.20       -0.324       141    +0
+fast_hot       1.3000        166.40  167   166.021  +0.60       -0.379       166    -1
+fast_hot       1.5000        192.00  192   191.564  +0.00       -0.436       192    +0
+fast_hot       1.7000        217.60  218   217.106  +0.40       -0.494       217    -1
+fast_hot       1.9000        243.20  244   242.650  +0.80       -0.550       243    -1
+fast_hot       1.9950        255.36  255   254.784  -0.36       -0.576       255    +0
+fast_hot_1v62  0.0000        0.00    0     0.223    +0.00       +0.223       0      +0
+fast_hot_1v62  0.1000        12.80   13    12.770   +0.20       -0.030       13     +0
+fast_hot_1v62  0.3000        38.40   38    38.317   -0.40       -0.083       38     +0
+fast_hot_1v62  0.5000        64.00   64    63.862   +0.00       -0.138       64     +0
+fast_hot_1v62  0.7000        89.60   90    89.408   +0.40       -0.192       90     +0
+fast_hot_1v62  0.9000        115.20  115   114.953  -0.20       -0.247       115    +0
+fast_hot_1v62  1.1000        140.80  141   140.499  +0.20       -0.301       141    +0
+fast_hot_1v62  1.3000        166.40  166   166.045  -0.40       -0.355       166    +0
+fast_hot_1v62  1.5000        192.00  192   191.590  +0.00       -0.410       192    +0
+fast_hot_1v62  1.7000        217.60  218   217.134  +0.40       -0.466       217    -1
+fast_hot_1v62  1.9000        243.20  243   242.678  -0.20       -0.522       243    +0
+fast_hot_1v62  1.9950        255.36  255   254.813  -0.36       -0.547       255    +0
+slow_cold      0.0000        0.00    0     0.194    +0.00       +0.194       0      +0
+slow_cold      0.1000        12.80   13    12.828   +0.20       +0.028       13     +0
+slow_cold      0.3000        38.40   39    38.399   +0.60       -0.001       38     -1
+slow_cold      0.5000        64.00   64    63.970   +0.00       -0.030       64     +0
+slow_cold      0.7000        89.60   90    89.540   +0.40       -0.060       90     +0
+slow_cold      0.9000        115.20  115   115.112  -0.20       -0.088       115    +0
+slow_cold      1.1000        140.80  141   140.682  +0.20       -0.118       141    +0
+slow_cold      1.3000        166.40  167   166.254  +0.60       -0.146       166    -1
+slow_cold      1.5000        192.00  192   191.825  +0.00       -0.175       192    +0
+slow_cold      1.7000        217.60  218   217.395  +0.40       -0.205       217    -1
+slow_cold      1.9000        243.20  243   242.967  -0.20       -0.233       243    +0
+slow_cold      1.9950        255.36  255   255.113  -0.36       -0.247       255    +0
+tt             0.0000        0.00    0     0.187    +0.00       +0.187       0      +0
+tt             0.1000        12.80   13    12.783   +0.20       -0.017       13     +0
+tt             0.3000        38.40   39    38.346   +0.60       -0.054       38     -1
+tt             0.5000        64.00   64    63.908   +0.00       -0.092       64     +0
+tt             0.7000        89.60   90    89.469   +0.40       -0.131       90     +0
+tt             0.9000        115.20  115   115.033  -0.20       -0.167       115    +0
+tt             1.1000        140.80  141   140.594  +0.20       -0.206       141    +0
+tt             1.3000        166.40  166   166.156  -0.40       -0.244       166    +0
+tt             1.5000        192.00  192   191.717  +0.00       -0.283       192    +0
+tt             1.7000        217.60  217   217.279  -0.60       -0.321       217    +0
+tt             1.9000        243.20  243   242.841  -0.20       -0.359       243    +0
+tt             1.9950        255.36  255   254.983  -0.36       -0.377       255    +0
+=============  ============  ======  ====  =======  ==========  ===========  =====  ============
 
 The fractional counts lie on a straight line: a least-squares line through
 the eleven non-zero currents of each corner leaves at most 0.0016 count
@@ -248,8 +255,18 @@ beyond, and 1.995 uA read 255 with OVR at slow_cold and fast_hot from
 counts of 255.11 and 254.78. This is the held-node residue of section 2
 (design review, F14): conv runs at ngspice's default tolerances, and the
 comparator's held nodes take a charge error at every latch decision, so
-the error grows with the count. The model is to be held against the
-counts, which do not carry it.
+the error grows with the count. The counts do not carry it.
+
+The model's codes agree with the transistor codes within one code at all
+48 points, and 38 of them are equal. Every difference has the model one
+lower: one point at tt, three at slow_cold, five at fast_hot and one at
+fast_hot_1v62. The model reads the next code from a count whose fraction
+is about 0.5, where the transistors do from about 0.32 at tt. The
+comparator's lag behind VOUT, which the model takes from model_timing, is
+under 1 ns at every corner (model notes, section 2) and does not account
+for the 0.18 period between the two. At fast_hot the held-node residue
+above adds its own code late on the transistors. The model's DNL and INL
+at these corners are 0.014 to 0.032 LSB and 0.012 to 0.040 LSB.
 
 7 Offset at Charge Balance (C2)
 -------------------------------

@@ -296,3 +296,15 @@ def test_expand_writes_in_the_projects_includes():
     assert f'sim_args=["{ROOT}/build/seq_x3.vvp"]' in text
     assert ".subckt channel" in text
     assert "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd" in text
+
+
+def test_run_deck_without_the_parameter_line_fails(tmp_path):
+    env = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice"}
+    with pytest.raises(model.BenchError):
+        model.run_deck("conversion", "benches/conv.sp", tmp_path, env, {model.CONVERSION_PARAM: ".param icell = 1u"})
+
+
+def test_conversion_deck_holds_its_parameter_line_once():
+    text = model.expand((ROOT / model.CONVERSION_DECK).read_text())
+    assert text.count(model.CONVERSION_PARAM) == 1
+    assert "channel icell={icell}" in text

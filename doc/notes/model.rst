@@ -70,9 +70,16 @@ T_LAG_CMP      s      model_timing: INP ramping at the DEINT slope through its
 T_CMP          s      comparator_tran: longest delay from CLK to CMP
 =============  =====  ============================================================
 
-The bench feeds the model the currents that conv's sources give: the cell
-current, and IREF of 1 uA plus its 2 GOhm source's share at the pin voltage
-that mirror_op reads.
+The bench feeds the model the currents that the conversion benches'
+sources give: the cell current, and IREF of 1 uA plus its 2 GOhm source's
+share at the pin voltage that mirror_op reads.
+
+The transistor codes that the model is held against come from the zero
+deck's converter (the whole macro, its kit flops and the sequencer through
+d_cosim), run once at each of 0.25, 1 and 1.75 uA and side by side. conv
+holds three converters in one run and costs about twice the CPU time of
+the three single runs, because every converter's events set the time
+step of all three.
 
 3 Linearity
 ===========
@@ -85,3 +92,58 @@ transitions into codes 1 and 255: the LSB is their distance over 254, DNL
 of code k is the width from transition k to k + 1 in that LSB less one,
 and INL is each transition's distance from the line. A code that the sweep
 never reaches is missing and reads DNL -1.
+
+4 Parameters and Results at the Corners
+=======================================
+
+The table below gives the parameters that the model bench took at each
+corner, its DNL and INL, its codes at 0.25, 1 and 1.75 uA and the codes of
+the transistor conversion set made in the same bench, from the sign-off
+run ``signoff run signoff/dualslope.toml`` at commit 8a0eb10 (the waffle
+core extracted, every other block a schematic).
+
+=================  ==========  ==========  ==========  =============  ================
+Parameter          tt          slow_cold   fast_hot    fast_hot_1v62  fast_hot_rc_high
+=================  ==========  ==========  ==========  =============  ================
+C_INT (pF)         27.97       31.39       24.74       24.74          31.39
+A_OTA (dB)         84.1        86.0        79.9        78.2           83.1
+GBW_OTA (MHz)      98.9        114.3       83.7        81.8           77.8
+MIRROR_RATIO       2.00159     2.00143     2.00255     2.00268        2.00259
+IN_GAIN            1.00000     1.00000     0.99996     0.99990        0.99994
+IN_OFFSET (pA)     0.30        -0.06       6.75        9.88           7.60
+T_SWITCH_ON (ns)   0.84        1.42        0.71        0.94           0.71
+T_SWITCH_OFF (ns)  0.42        0.82        0.30        0.51           0.30
+Q_RESET (fC)       -0.041      0.011       -0.151      -0.201         -0.121
+I_LEAK (pA)        -1.00       -1.00       -24.03      -22.74         -23.99
+G_LEAK (pS)        7.64e-05    0.00025     0.162       104            0.134
+V_OS_CMP (uV)      -0.20       -0.28       -25.26      -0.36          -0.41
+V_OD_CMP (uV)      24.1        27.0        48.7        23.6           23.8
+T_LAG_CMP (ns)     -0.60       -0.23       0.44        0.85           0.77
+T_CMP (ns)         1.27        2.26        1.09        1.03           1.04
+DNL (LSB)          0.032       0.032       0.014       0.017          0.017
+INL (LSB)          0.037       0.040       0.012       0.029          0.025
+Codes              32/128/224  32/128/224  32/128/224  32/128/224     32/128/224
+Transistor codes   32/128/224  32/128/224  32/128/225  32/128/224     32/128/225
+=================  ==========  ==========  ==========  =============  ================
+
+The model meets DNL and INL with a wide margin at every corner, because
+nothing in it bends the transfer but the leakage conductance, and that is
+104 pS at worst (fast_hot_1v62, from the open switches at the full-scale
+swing). The largest DNL, 0.032 LSB, is two steps of the 1/64 LSB to which
+each transition is known. The codes agree with the transistor set within one code, and the
+two differences, 225 against 224 at fast_hot and fast_hot_rc_high, are the
+held-node residue of the transistor run (design review, F14). The model is
+also held against the transfer run at twelve currents (Transistor Runs
+Outside CI, section 6): all 48 codes agree within one.
+
+5 Planted Fault
+===============
+
+tests/faults/reset_well_to_vout.patch ties the well of the integrator's
+reset switch to VOUT instead of VCM. The SUM-side junction is then forward
+biased by VOUT's swing below SUM. At tt and slow_cold that costs nothing
+that the model sees, but at 125 C the leakage grows to microamperes at
+full scale: G_LEAK read 1.2 uS at fast_hot, the top 43 codes were never
+reached below 2.2 uA, and DNL read -1 and INL 6.8 LSB (``signoff sim`` of
+model_only on a patched copy, before the sign-off's own fault run). The
+fault is caught by the dnl row.
