@@ -120,7 +120,7 @@ Each figure names the run that made it, from the list below.
 =============  ==================================================================
 Run            Command
 =============  ==================================================================
-sign-off       ``signoff run signoff/dualslope.toml`` at commit 8a0eb10
+sign-off       ``signoff run signoff/dualslope.toml`` at commit 7086cac
 core sign-off  ``signoff run signoff/waffle_core.toml`` at commit f16016f
 offset run     ``make offset-mc`` at commit f16016f (30 fixed seeds at tt)
 =============  ==================================================================
@@ -379,7 +379,7 @@ design review (Design Review Findings), beside the specification's rows.
      - model, and schematic with extracted core
    * - Model code less transistor code at 1.75 uA (LSB)
      - +-1
-     - 0, and -1 at fast_hot and fast_hot_rc_high
+     - 0 at every corner
      - all five
      - sign-off
      - model, and schematic with extracted core
@@ -582,7 +582,7 @@ current read low.
 The plots below are made by doc/plots.py from the run folder of
 ``make plots``, which runs ``signoff sim benches/runs.toml ota_ac startup
 conv model_only --corner tt --out build/plots``. The run was made at
-commit 8a0eb10, and its printed figures equal those of the sign-off at tt.
+commit 7086cac, and its printed figures equal those of the sign-off at tt.
 
 .. figure:: ota_loop.png
    :width: 90 %

@@ -98,9 +98,9 @@ never reaches is missing and reads DNL -1.
 
 The table below gives the parameters that the model bench took at each
 corner, its DNL and INL, its codes at 0.25, 1 and 1.75 uA and the codes of
-the transistor conversion set made in the same bench, from the sign-off
-run ``signoff run signoff/dualslope.toml`` at commit 8a0eb10 (the waffle
-core extracted, every other block a schematic).
+the three transistor conversions made in the same bench, from the
+sign-off run ``signoff run signoff/dualslope.toml`` at commit 7086cac
+(the waffle core extracted, every other block a schematic).
 
 =================  ==========  ==========  ==========  =============  ================
 Parameter          tt          slow_cold   fast_hot    fast_hot_1v62  fast_hot_rc_high
@@ -123,18 +123,19 @@ T_CMP (ns)         1.27        2.26        1.09        1.03           1.04
 DNL (LSB)          0.032       0.032       0.014       0.017          0.017
 INL (LSB)          0.037       0.040       0.012       0.029          0.025
 Codes              32/128/224  32/128/224  32/128/224  32/128/224     32/128/224
-Transistor codes   32/128/224  32/128/224  32/128/225  32/128/224     32/128/225
+Transistor codes   32/128/224  32/128/224  32/128/224  32/128/224     32/128/224
 =================  ==========  ==========  ==========  =============  ================
 
 The model meets DNL and INL with a wide margin at every corner, because
 nothing in it bends the transfer but the leakage conductance, and that is
 104 pS at worst (fast_hot_1v62, from the open switches at the full-scale
 swing). The largest DNL, 0.032 LSB, is two steps of the 1/64 LSB to which
-each transition is known. The codes agree with the transistor set within one code, and the
-two differences, 225 against 224 at fast_hot and fast_hot_rc_high, are the
-held-node residue of the transistor run (design review, F14). The model is
-also held against the transfer run at twelve currents (Transistor Runs
-Outside CI, section 6): all 48 codes agree within one.
+each transition is known. The codes equal the transistor codes at every
+corner. conv, whose three converters share one run, reads 225 at 1.75 uA
+at fast_hot and fast_hot_rc_high, the held-node residue of design review
+F14, and the model bench's single runs read 224 there. The model is also
+held against the transfer run at twelve currents (Transistor Runs Outside
+CI, section 6): all 48 codes agree within one.
 
 5 Planted Fault
 ===============
@@ -143,7 +144,10 @@ tests/faults/reset_well_to_vout.patch ties the well of the integrator's
 reset switch to VOUT instead of VCM. The SUM-side junction is then forward
 biased by VOUT's swing below SUM. At tt and slow_cold that costs nothing
 that the model sees, but at 125 C the leakage grows to microamperes at
-full scale: G_LEAK read 1.2 uS at fast_hot, the top 43 codes were never
-reached below 2.2 uA, and DNL read -1 and INL 6.8 LSB (``signoff sim`` of
-model_only on a patched copy, before the sign-off's own fault run). The
-fault is caught by the dnl row.
+full scale. In the sign-off run named in section 4, the fault's rerun of
+the model bench read DNL -1 with 43 codes never reached below 2.2 uA and
+INL 6.8 LSB at fast_hot and fast_hot_1v62, and DNL 0.032 and 0.033 LSB at
+slow_cold and tt, so the dnl row caught it. The model's codes then fell 5,
+25 and 39 below the transistor codes at 0.25, 1 and 1.75 uA: its leakage
+is a conductance drawn through two points of an exponential junction
+current, which it overstates at mid swing.

@@ -199,11 +199,12 @@ failures         checks that missed, out of the checks printed by the bench
 unknown_outputs  output bits that were X or Z in the reset test, all channels
 ===============  ==============================================================
 
-The bench takes about 3 s. The last run (``python3 benches/seq_sim.py``,
-run folder build/seq_sim, on the working tree after commit 86578a7) gave
+The bench takes about 3 s. In the sign-off run named in the README
+(``signoff run signoff/dualslope.toml`` at commit 7086cac) it gave
 failures = 0 and unknown_outputs = 0 over 460 checks, from the RTL and the
-model. ``signoff sim`` of the seq_sim bench gave the same two figures.
+model.
 
 The planted fault tests/faults/seq_short_deint.patch types DEINT_NORMAL as
-257. With it applied to a copy of the project the bench gave failures = 74
-and unknown_outputs = 0.
+257. With it applied to a copy of the project, with the decision flop in
+place, the bench gave failures = 74 and unknown_outputs = 0
+(``python3 benches/seq_sim.py`` in that copy).

@@ -31,14 +31,15 @@ de-integrates against D2, so a production tester reads the ratio as
 ## 2 Results
 
 The table below gives the figures of the last whole sign-off run,
-`signoff run signoff/dualslope.toml` at commit 8a0eb10 (VERDICT, 42 of
-42 rows met, FAULTS). In that run the waffle core is its extracted layout
+`signoff run signoff/dualslope.toml` at commit 7086cac (SIGNOFF PASS,
+42 of 42 rows met, and the three planted faults of that configuration
+caught). In that run the waffle core is its extracted layout
 (Magic, from build/gds/waffle_core.gds) and every other block, the kit's
 standard cells and the sequencer's analog interface are schematic netlists
 with nominal devices unless the row says otherwise. The model rows come
 from the real-number model with its parameters taken at each corner from
 block decks on the same netlists, and its agreement from a transistor
-conversion set made in the same bench. `signoff run
+conversions made in the same bench. `signoff run
 signoff/waffle_core.toml` at commit f16016f, whose core and bias are the
 same, ended SIGNOFF PASS: zero DRC errors in Magic and KLayout, an LVS
 match, the extracted ratio row and the planted layout fault caught.
@@ -65,7 +66,7 @@ match, the extracted ratio row and the planted layout fault caught.
 | Waffle / common-centroid worst-angle error | 0.5 (stretch) | 0.230 | | | | | gradient model of the map |
 | DNL (LSB) | 0.5 max | 0.032 | 0.032 | 0.014 | 0.017 | 0.017 | model |
 | INL (LSB) | 1 max | 0.038 | 0.040 | 0.012 | 0.029 | 0.025 | model |
-| Model code less transistor code at 0.25, 1, 1.75 uA | +-1 | 0, 0, 0 | 0, 0, 0 | 0, 0, -1 | 0, 0, 0 | 0, 0, -1 | model and extracted core |
+| Model code less transistor code at 0.25, 1, 1.75 uA | +-1 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | model and extracted core |
 | Sequencer bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | | | RTL and model |
 | Sequencer routing violations, slack slow / fast (ns) | 0, 0 min | 0, 0.274 / 0.102 | | | | | stock flow, sky130hd |
 
@@ -80,7 +81,8 @@ exactly 32 counts), so a fractional count near a boundary reads either
 code; at fast_hot and fast_hot_rc_high the 1.75 uA conversion reads 225
 from a fractional count near 223.5, a residue of the simulator's charge
 error on the comparator's held nodes (design review, F14). The model
-reads 224 there, one below the transistor code. The model, its parameters
+reads 224 there, and so do the model bench's own transistor conversions,
+one converter a run, whose time steps leave less of that residue. The model, its parameters
 and its comparison with the transfer run are in Real-Number Model, and the
 sequencer's bench and flow in Sequencer and Sequencer Flow. Corners: tt is
 tt at 1.8 V and 27 C; slow_cold is ss at 1.62 V and -40 C with high
