@@ -8,7 +8,7 @@ The architecture of the converter was reviewed before design by reading and
 hand calculation, and again later in a second pass. The table below keeps every
 finding with its failing case, its severity, the change made, and the bench
 or run that shows the change at work. Figures are from the schematic unless
-a row says otherwise. "Not yet" names the part that will carry the test.
+a row says otherwise.
 
 The figures that a fix rests on are held at every corner by the project's
 own rows in the sign-off configuration, beside the specification's:
@@ -53,8 +53,9 @@ section 2 where a row holds them; the others say which run made them.
      - OTA loop GBW 22.8 MHz or more at every corner; total delay budget
        0.35 period
      - ota_ac gbw_mhz; conv frac_100 127.69 to 127.90 over the five corners (row
-       r3_frac_100). The model's delay term: not yet, comes with the
-       model
+       r3_frac_100). The model carries the delay as its GBW lag, switch
+       delays and comparator lag, all measured at the corner, and its
+       codes equal the transistor codes at every corner (model rows)
    * - R4
      - slow_cold: pfet_01v8 loads leave the OTA and preamplifier input pairs
        0 to 0.1 V of VDS.
