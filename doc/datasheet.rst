@@ -579,10 +579,11 @@ current read low.
 7 Plots
 -------
 
-The plots below are made by doc/plots.py from the run folder of
-``make plots``, which runs ``signoff sim benches/runs.toml ota_ac startup
-conv model_only --corner tt --out build/plots``. The run was made at
-commit 7086cac, and its printed figures equal those of the sign-off at tt.
+The plots below, but for the drawn core, are made by doc/plots.py from
+the run folder of ``make plots``, which runs ``signoff sim
+benches/runs.toml ota_ac startup conv model_only --corner tt --out
+build/plots``. The run was made at commit 7086cac, and its printed figures
+equal those of the sign-off at tt.
 
 .. figure:: ota_loop.png
    :width: 90 %
@@ -609,6 +610,16 @@ commit 7086cac, and its printed figures equal those of the sign-off at tt.
    extracted core). VOUT falls while ICELL is integrated and rises back
    while REF_EN holds IREF2 on SUM (shaded). The dashed line marks the
    comparator's trip, 128.4 periods after REF_EN rises.
+
+.. figure:: waffle_core.png
+   :width: 70 %
+
+   The drawn waffle core, from build/gds/waffle_core.gds as
+   layout/waffle_core.py draws it (``make layout-png``, at commit 7086cac).
+   The 36 islands, 12 on D1 and 24 on D2 on a 14.4 um pitch, sit in one
+   ring of 28 dummy islands,
+   with the cascodes in a row below. The core sign-off found no DRC error
+   in Magic or KLayout and matched it to the island netlist in netgen.
 
 .. figure:: transfer.png
    :width: 90 %
