@@ -73,7 +73,7 @@ Pin                 Type        Nominal      Function
 VDDA                supply      1.8 V        analog supply, 1.62 to 1.98 V
 VDDD                supply      1.8 V        sequencer and logic interface, equal to VDDA in every run
 VSS                 ground      0 V
-WE                  current in  0 to 2 uA    working electrode, held at VWE plus I x 5.1 kOhm
+WE                  current in  0 to 2 uA    working electrode, held at VWE plus I x 5.1 kOhm at tt (I x 4.7 to 6.3 kOhm over the five corners)
 VWE                 bias in     1.30 V       working-electrode potential, precharge source
 VCM                 bias in     1.00 V       integrator reference, comparator threshold, dump
 IREF                current in  1 uA         reference into D1 of the mirror
@@ -542,14 +542,16 @@ slow_cold) and R_VWE is the source resistance of the VWE reference.
 Condition                                   Value
 ==========================================  =========================================
 Cell capacitance C_CELL                     100 nF to 100 uF
-WE above VWE at cell current I              I x 5.1 kOhm (10.3 mV at 2 uA)
+WE above VWE at cell current I              I x 5.1 kOhm at tt (I x 4.7 to 6.3 kOhm over the five corners); 10.3 mV at 2 uA (9.5 to 12.7 mV)
 Input time constant after a current step    about 5 kOhm x C_CELL (0.5 ms at 100 nF)
 RST_N low, with TEST high, for a precharge  t_low >= 14 (R_pre + R_VWE) C_CELL
 Noise of the VWE reference                  under about 40 nV/rtHz
 ==========================================  =========================================
 
 The input holds the node behind a 5 kOhm res_high_po (SENSE) at VWE, not
-the pin itself, so WE sits I x 5.1 kOhm above VWE. The resistor keeps the
+the pin itself, so WE sits I x 5.1 kOhm above VWE at tt and I x 4.7 to
+6.3 kOhm over the five corners, as the resistor moves with process and
+temperature (sign-off run, rgc_op at 2 uA). The resistor keeps the
 booster's noise out of ICELL with a large cell (Regulated-Cascode Input,
 section 6). SENSE stays within 0.09 mV of VWE at every corner.
 
