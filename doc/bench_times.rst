@@ -56,7 +56,12 @@ three-converter deck for its transistor codes, which took 17 minutes a
 corner and, with its fault, brought the whole sign-off near an hour; the
 single-converter runs cost about half the CPU and run side by side. A
 clean-clone run of .ci/run spends its time in the same runs, on every core
-of the machine, after about a minute of build and unit tests. The runs outside CI are make targets (README, section 3):
+of the machine, after about a minute of build and unit tests. A clean
+clone of commit 6e30a0d, whose netlists and benches are those of the
+sign-off run, took 60 min 20 s in .ci/run on 8 cores with an empty HOME:
+the spec check 46 min 21 s and the planted faults 13 min 4 s, with 400
+CPU-minutes of user time in all. That is twice the 30-minute aim and over
+twice the 180 CPU-minutes. The runs outside CI are make targets (README, section 3):
 offset_mc's 30 samples, range, orders, overrange, the conversion set at
 100 uF, the transfer run and the crossings. Their times are in Transistor
 Runs Outside CI and in Crossings Beyond the Locked Corners.

@@ -551,9 +551,11 @@ Noise of the VWE reference                  under about 40 nV/rtHz
 The input holds the node behind a 5 kOhm res_high_po (SENSE) at VWE, not
 the pin itself, so WE sits I x 5.1 kOhm above VWE at tt and I x 4.7 to
 6.3 kOhm over the five corners, as the resistor moves with process and
-temperature (sign-off run, rgc_op at 2 uA). The resistor keeps the
-booster's noise out of ICELL with a large cell (Regulated-Cascode Input,
-section 6). SENSE stays within 0.09 mV of VWE at every corner.
+temperature (schematic, rgc_op at 2 uA in the whole sign-off run at commit
+6e30a0d, whose netlists and benches are those of the sign-off run). The
+resistor keeps the booster's noise out of ICELL with a large cell
+(Regulated-Cascode Input, section 6). SENSE stays within 0.09 mV of VWE at
+every corner.
 
 The input hands a change of cell current to ICELL with a time constant near
 5 kOhm x C_CELL, 0.5 ms at 100 nF and 0.5 s at 100 uF. A conversion right
