@@ -13,6 +13,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -205,6 +206,23 @@ def expand(text):
     return "\n".join(lines)
 
 
+PROGRAM = re.compile(r'sim_args=\["([^"]+)"\]')
+
+
+def local_programs(text, folder):
+    """The deck with each d_cosim program copied into the run's folder and
+    named there relatively: ngspice lowercases a .model line, so a program
+    under a path with capitals is not found."""
+    def local(match):
+        source = Path(match.group(1))
+        if not source.is_file():
+            raise BenchError(f"the d_cosim program {source} is not built")
+        target = source.name.lower()
+        shutil.copyfile(source, folder / target)
+        return f'sim_args=["./{target}"]'
+    return PROGRAM.sub(local, text)
+
+
 def run_deck(name, path, work, env, params=None):
     """Run one deck through the corner's header and netlist; its figures.
     params replaces whole .param lines of the deck."""
@@ -215,7 +233,7 @@ def run_deck(name, path, work, env, params=None):
         if text.count(old) != 1:
             raise BenchError(f"{path} does not hold the line {old!r} once")
         text = text.replace(old, new)
-    lines = text.splitlines()
+    lines = local_programs(text, folder).splitlines()
     text = "\n".join([lines[0],
                       f".include {env['SIGNOFF_HEADER']}",
                       f".include {env['SIGNOFF_NETLIST']}",

@@ -4,6 +4,7 @@
 
 import importlib.util
 import math
+import subprocess
 
 import pytest
 
@@ -296,6 +297,59 @@ def test_expand_writes_in_the_projects_includes():
     assert f'sim_args=["{ROOT}/build/seq_x3.vvp"]' in text
     assert ".subckt channel" in text
     assert "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd" in text
+
+
+PROBE_V = "module probe(input a, output y);\n  assign y = a;\nendmodule\n"
+
+PROBE_DECK = """\
+d_cosim probe under a path with capitals
+V1 va 0 PWL(0 0 5n 0 6n 1)
+A0 [va] [a] tologic
+A1 [a] [y] probe
+A2 [y] [vy] toanalog
+R1 vy 0 1k
+.model tologic adc_bridge in_low=0.5 in_high=0.5
+.model toanalog dac_bridge out_low=0 out_high=1
+.model probe d_cosim simulation="ivlng" sim_args=["{program}"]
+.control
+tran 0.1n 10n
+let vy_end = v(vy)[length(v(vy)) - 1]
+echo "vy_end = $&vy_end"
+.endc
+.end
+"""
+
+
+def test_local_programs_copies_under_a_lowercase_name(tmp_path):
+    build = tmp_path / "MixedCase" / "build"
+    build.mkdir(parents=True)
+    (build / "Seq_X3.vvp").write_text("#! image\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    text = model.local_programs(f'A1 [a] [y] seq\n.model seq d_cosim sim_args=["{build}/Seq_X3.vvp"] delay=50p\n', run)
+    assert 'sim_args=["./seq_x3.vvp"] delay=50p' in text
+    assert str(build) not in text
+    assert (run / "seq_x3.vvp").read_text() == "#! image\n"
+
+
+def test_local_programs_without_the_program_fails(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.local_programs(f'.model seq d_cosim sim_args=["{tmp_path}/Build/none.vvp"]\n', tmp_path)
+
+
+def test_local_program_runs_from_a_folder_with_capitals(tmp_path):
+    """A path with capitals reaches d_cosim lowercased; the local copy runs."""
+    build = tmp_path / "MixedCase"
+    build.mkdir()
+    (build / "probe.v").write_text(PROBE_V)
+    subprocess.run(["iverilog", "-o", str(build / "probe.vvp"), str(build / "probe.v")], check=True)
+    run = tmp_path / "run"
+    run.mkdir()
+    (run / "probe.sp").write_text(model.local_programs(PROBE_DECK.format(program=build / "probe.vvp"), run))
+    result = subprocess.run(["ngspice", "-b", "probe.sp"], cwd=run, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL, timeout=120)
+    found = model.figures(result.stdout)
+    assert model.figure(found, "vy_end", "probe") == pytest.approx(1.0, abs=1e-3)
 
 
 def test_run_deck_without_the_parameter_line_fails(tmp_path):

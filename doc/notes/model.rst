@@ -151,3 +151,18 @@ slow_cold and tt, so the dnl row caught it. The model's codes then fell 5,
 25 and 39 below the transistor codes at 0.25, 1 and 1.75 uA: its leakage
 is a conductance drawn through two points of an exponential junction
 current, which it overstates at mid swing.
+
+6 Failures Met
+==============
+
+6.1 A project path with capitals
+   The model bench wrote the sequencer's image into its conversion decks
+   as an absolute path, sim_args=["$ROOT/build/dualslope_seq.vvp"] with
+   $ROOT set. ngspice lowercases a .model line, so from a clone under a
+   folder with capitals (mktemp -d gives one) Icarus could not open the
+   image, no conversion finished and the dnl, inl and model_agree rows
+   had no value at any corner; from an all-lowercase path the bench ran.
+   The bench now copies each d_cosim image into the run's folder under a
+   lowercase name and names it there relatively, as signoff does for its
+   own decks. tests/test_model_measure.py runs a d_cosim probe from a
+   folder with capitals.
